@@ -1,0 +1,35 @@
+.subckt bias VDD VSS IBIAS VB VCN VCP VBP VMID
+
+* REFERENCE DIODE
+* two long units so the IBIAS copies match the mirror units
+XMR1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS REFERENCE, VDD-REFERRED
+XNP1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LOOP GATE BIAS
+* lvt replica at a quarter of the loop device's W/L and 5 uA, so VB sits one
+* loop-device VSG at 20 uA below VDD and the feeders keep about 0.2 V at 10 uA
+XNB1 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB2 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS CASCODE BIAS
+* weak diode, one unit VGS plus about 0.35 V above the units' saturation
+XPC VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* PMOS CASCODE BIAS
+XN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MID-RAIL
+* 2 x 180 kOhm of high-resistance poly, 2.5 uA, decoupled by 4 pF of MIM
+XRM1 VDD VMID VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRM2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
+XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+.ends

@@ -1,0 +1,37 @@
+.subckt gm_loop VDD VSS VB VCN VBN DX FX DY FY G D3 IZ
+
+* TRANSLINEAR LOOP
+* pfet_01v8_lvt 8/8 in own wells, source tied to bulk: VSG 1.17 V at 10 uA in
+* ss at 0 C leaves room for a feeder and a sink, and 64 um2 keeps the offset low
+XMX DX VB P P sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 G G P P sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMY DY G Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* FLIPPED-VOLTAGE-FOLLOWER FEEDERS
+* the feeder gates are ports (FX, FY) tied to DX, DY at the top level, so the
+* stability testbench can open each loop at its high-impedance node
+* wide and short, so VSG stays near 1 V from 2 to 20 uA and DX, DY sit
+* between the sinks' cascodes and the loop devices' triode edge
+XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFQ Q FY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* STANDING CURRENT
+* 1.25 uA more in every loop device, half a bias unit each: it lifts the 1 uA
+* device out of moderate inversion and turns the loop's departure at unequal
+* inputs from about -20 % to near zero, while equal inputs stay exact
+XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSY DY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IZ GENERATOR
+* diode at the M3 drain takes I3 - (Ix + Iy)/4 - I0 = Iz/2; one copy closes the
+* loop at G, two cascoded copies give Iz to the trim DAC
+XMZI D3 VCN ZD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZ ZD D3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZG G D3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZO1 ZC D3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZO2 ZC D3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZC IZ VCN ZC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
