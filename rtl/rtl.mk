@@ -15,9 +15,8 @@ build/cal_sar.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar -o $@ $(LOGIC_SOURCES)
 
-build/cal_sar_tb.vvp: $(LOGIC_BENCH_SOURCES)
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_tb -o $@ $(LOGIC_BENCH_SOURCES)
-
-logic-bench: build/cal_sar_tb.vvp
+# Compiled on every run, so a copied build folder can never hold a stale bench.
+logic-bench:
+	@mkdir -p build
+	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_sar_tb -o build/cal_sar_tb.vvp $(LOGIC_BENCH_SOURCES)
 	$(VVP) -n build/cal_sar_tb.vvp
