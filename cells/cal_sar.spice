@@ -6,6 +6,7 @@ ainputs [%vd(CLK VSS) %vd(PG VSS) %vd(CMP VSS) %vd(IWOK VSS)] [clk_d pg_d cmp_d 
 
 * LOGIC
 * Icarus takes the ports in declaration order and a vector MSB first.
+* signoff replaces $ROOT only in files that a deck includes, so cal_sar must stay out of [library] cells.
 alogic [clk_d pg_d cmp_d iwok_d] [cal_d hold_d strobe_d t4_d t3_d t2_d t1_d t0_d done_d rail_d] cal_sar_logic
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"]
 
