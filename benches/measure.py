@@ -106,8 +106,8 @@ def settle_time(time, values, step_at, band):
             last_outside = t
     if last_outside is None:
         return 0.0
-    if last_outside >= time[-1]:
-        raise MeasureError("never settles within the run")
+    if last_outside > step_at + 0.8 * (time[-1] - step_at):
+        raise MeasureError("does not stay settled for the last fifth of the run")
     return last_outside - step_at
 
 

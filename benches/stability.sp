@@ -145,6 +145,9 @@ while k < 6
   meas ac fa when ma=0 fall=1
   meas ac qa find pa at=fa
   let pma = 180 + qa
+  if pma gt 180
+    let pma = pma - 360
+  end
   let dca = real(ta[0])
   echo "point $&k geometric-mean X follower: dc gain $&dca crossover $&fa Hz phase margin $&pma deg"
   let tb = -v(b3)/v(b4)
@@ -153,6 +156,9 @@ while k < 6
   meas ac fb when mb=0 fall=1
   meas ac qb find pb at=fb
   let pmb = 180 + qb
+  if pmb gt 180
+    let pmb = pmb - 360
+  end
   let dcb = real(tb[0])
   echo "point $&k geometric-mean Y follower: dc gain $&dcb crossover $&fb Hz phase margin $&pmb deg"
   let tc = -v(c5)/v(c6)
@@ -161,6 +167,9 @@ while k < 6
   meas ac fc when mc=0 fall=1
   meas ac qc find pc at=fc
   let pmc = 180 + qc
+  if pmc gt 180
+    let pmc = pmc - 360
+  end
   let dcc = real(tc[0])
   echo "point $&k squarer/divider X follower: dc gain $&dcc crossover $&fc Hz phase margin $&pmc deg"
   let td = -v(d7)/v(d8)
@@ -169,6 +178,9 @@ while k < 6
   meas ac fd when md=0 fall=1
   meas ac qd find pd at=fd
   let pmd = 180 + qd
+  if pmd gt 180
+    let pmd = pmd - 360
+  end
   let dcd = real(td[0])
   echo "point $&k squarer/divider M3 follower: dc gain $&dcd crossover $&fd Hz phase margin $&pmd deg"
   if pma < gmworst

@@ -2,7 +2,8 @@ startup: all nodes at 0 V and a VDD ramp, the output must reach its operating-po
 .include cells/putratio.spice
 
 * SUPPLY RAMP FROM ALL NODES AT 0 V
-vdd vdd 0 pwl(0 0 10u {vdd})
+* the dc values give the reference operating point, the ramps the transient
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * INPUTS AT (5, 5, 5)
 ix 0 nx dc 5u
@@ -25,9 +26,9 @@ vout nout 0 0.9
 
 * LOGIC LEVELS
 vcal cal 0 0
-vhold hold 0 pwl(0 0 10u {vdd})
+vhold hold 0 dc {vdd} pwl(0 0 10u {vdd})
 vstrobe strobe 0 0
-vt4 t4 0 pwl(0 0 10u {vdd})
+vt4 t4 0 dc {vdd} pwl(0 0 10u {vdd})
 vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
@@ -44,7 +45,7 @@ set iref_value = "$&iref"
 tran 5n 30u 0 20n uic
 meas tran iend avg i(vout) from=25u to=30u
 let deviation = abs(iend/$iref_value - 1)
-let started = deviation < 0.01
+let started = deviation lt 0.01
 echo "iout_ua = $&iend"
 echo "started = $&started"
 .endc

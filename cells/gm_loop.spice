@@ -16,6 +16,12 @@ XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFQ Q FY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* FOLLOWER COMPENSATION
+* 5 and 10 pF of MIM on the high-impedance drains, referred to VDD like the feeder
+* sources, sets the dominant pole well below the pole at P and Q
+XCX DX VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCY DY VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
 * STANDING CURRENT
 * 1.25 uA more in every loop device, half a bias unit each: it lifts the 1 uA
 * device out of moderate inversion and turns the loop's departure at unequal

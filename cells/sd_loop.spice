@@ -14,6 +14,11 @@ XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFQ Q FQ VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* FOLLOWER COMPENSATION
+* 10 and 5 pF of MIM on the high-impedance drains, referred to VDD
+XCX DX VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XC3 D3 VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * STANDING CURRENT
 * 0.75 uA more in every loop device, 0.3 of a bias unit; the sink on the
 * output diode takes it back out of My, so the diode carries Iout/2 alone
