@@ -3,6 +3,8 @@ chain: whole putratio with the calibration logic, power-up, calibration, 16-poin
 .include cells/cal_sar.spice
 
 * SUPPLY RAMP
+* the run starts from all nodes at 0 V (uic), since ngspice cannot find an
+* operating point with the supply at 0 V and the logic bridges at full swing
 vdd vdd 0 pwl(0 0 1u {vdd})
 
 * INPUT CURRENTS
@@ -44,7 +46,7 @@ xlogic vdd 0 clk pg cmp iwok cal hold strobe t0 t1 t2 t3 t4 done rail cal_sar
 .control
 set num_threads=1
 save v(vdd) v(pg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) i(vout) i(vmx) i(vmy) i(vmw)
-tran 2n 63u 0 20n
+tran 2n 63u 0 20n uic
 let iout = i(vout)
 let ix = i(vmx)
 let iy = i(vmy)
