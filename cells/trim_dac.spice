@@ -1,8 +1,11 @@
 .subckt trim_dac VDD VSS IZ OUT T0 T1 T2 T3 T4
 
 * DIODE
-* Every mirror device is one w=4 l=4 unit, Iz/32, in the same bin and orientation.
-xd00 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 units set W/L 32, so IZ stays 0.57 V above VSS at ss_cold and 10 uA
+* Every device on IZ is one w=4 l=4 unit carrying Iz/32. The unit area is a
+* compromise: 66 units put about 4 pF on IZ, a 0.05 us pole at 5 uA and 0.2 us at
+* 1 uA, and leave sigma(dI/I) of the main leg against the diode near 0.6 %, a gain
+* error that the calibration removes with the rest.
+xd00 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 units, W/L 32 in all, holds IZ 0.57 V above VSS at ss_cold and 10 uA
 xd01 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xd00
 xd02 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xd00
 xd03 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xd00
@@ -36,7 +39,7 @@ xd30 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xd31 IZ IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xd00
 
 * MAIN LEG
-xm00 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 units for 240/256, the same unit as the diode so the ratio is exact
+xm00 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 units give 240/256 with the same unit as the diode
 xm01 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xm00
 xm02 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xm00
 xm03 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xm00
@@ -67,49 +70,102 @@ xm27 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xm28 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xm00
 xm29 OUT IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xm00
 
-* COARSE LEGS
-xc4a leg4 IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 16/256
-xc4b leg4 IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xc4a
-xc3 leg3 IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 8/256
-xs4o OUT steer_out4 leg4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xs3o for the same VSG, so leg4 and leg3 sit alike
-xs4d dump steer_dump4 leg4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xs4o
-xs3o OUT steer_out3 leg3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for little charge, VSG near VT leaves 0.5 V across xc3
-xs3d dump steer_dump3 leg3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xs3o
+* BINARY BLOCK
+* Four units (32/256) feed a common node that 32 equal splitters divide, so the
+* step sizes rest on splitter matching alone and the mismatch of these four units
+* only scales the trim range. Series stacks of the unit were not used: in the kit
+* models they give up to 40 % more than 1/n in weak inversion.
+xb0 split IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 32/256 of Iz, the same unit as the diode
+xb1 split IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xb0
+xb2 split IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xb0
+xb3 split IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, as xb0
 
-* FINE LEG
-* One unit (8/256) is split eight ways by equal devices in parallel. Series
-* stacks of the unit are not used: in the kit models they give up to 40 %
-* more than 1/n in weak inversion (see the design notes).
-xf fine IZ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 8/256, split below
-xs2o0 OUT steer_out2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, 2 um x 4 um keeps sigma(dI/I) near 5 % at 4 nA
-xs2o1 OUT steer_out2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2o2 OUT steer_out2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2o3 OUT steer_out2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2d0 dump steer_dump2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2d1 dump steer_dump2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2d2 dump steer_dump2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs2d3 dump steer_dump2 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs1o0 OUT steer_out1 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs1o1 OUT steer_out1 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs1d0 dump steer_dump1 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs1d1 dump steer_dump1 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs0o0 OUT steer_out0 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xs0d0 dump steer_dump0 fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
-xst dump VSS fine VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, always to dump, so the fine leg gives 0 to 7/256
+* SPLITTERS
+* Each splitter is a pair of equal switches, one to OUT and one to dump, so its
+* share of the block reaches one of two nodes held near the same voltage.
+* bit 4, 16/256
+xs4o00 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um x 4 um: sigma(dI/I) near 5 % a unit in weak inversion keeps the MSB step within 0.15 LSB (1 sigma)
+xs4d00 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o01 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d01 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o02 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d02 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o03 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d03 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o04 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d04 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o05 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d05 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o06 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d06 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o07 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d07 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o08 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d08 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o09 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d09 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o10 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d10 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o11 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d11 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o12 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d12 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o13 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d13 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o14 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d14 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs4o15 OUT steer_out4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs4d15 dump steer_dump4 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+* bit 3, 8/256
+xs3o00 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d00 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o01 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d01 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o02 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d02 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o03 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d03 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o04 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d04 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o05 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d05 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o06 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d06 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs3o07 OUT steer_out3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs3d07 dump steer_dump3 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+* bit 2, 4/256
+xs2o00 OUT steer_out2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs2d00 dump steer_dump2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs2o01 OUT steer_out2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs2d01 dump steer_dump2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs2o02 OUT steer_out2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs2d02 dump steer_dump2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs2o03 OUT steer_out2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs2d03 dump steer_dump2 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+* bit 1, 2/256
+xs1o00 OUT steer_out1 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs1d00 dump steer_dump1 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xs1o01 OUT steer_out1 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs1d01 dump steer_dump1 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+* bit 0, 1/256
+xs0o00 OUT steer_out0 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit
+xs0d00 dump steer_dump0 split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit, matches its OUT twin
+xsterm dump VSS split VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ splitter unit always to dump, so the block gives 0 to 31/256
 
 * DUMP
-xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/16 of the load's W/L, so at code 16 (Iz/16 dumped) dump sits at the OUT voltage
+xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/16 of the load's W/L, so with Iz/16 dumped at code 16 dump sits at the OUT voltage
 
 * SWITCH DRIVES
-xi4 T4 VSS VSS VDD VDD steer_out4 sky130_fd_sc_hd__inv_1
-xb4 steer_out4 VSS VSS VDD VDD steer_dump4 sky130_fd_sc_hd__inv_1
-xi3 T3 VSS VSS VDD VDD steer_out3 sky130_fd_sc_hd__inv_1
-xb3 steer_out3 VSS VSS VDD VDD steer_dump3 sky130_fd_sc_hd__inv_1
-xi2 T2 VSS VSS VDD VDD steer_out2 sky130_fd_sc_hd__inv_1
-xb2 steer_out2 VSS VSS VDD VDD steer_dump2 sky130_fd_sc_hd__inv_1
-xi1 T1 VSS VSS VDD VDD steer_out1 sky130_fd_sc_hd__inv_1
-xb1 steer_out1 VSS VSS VDD VDD steer_dump1 sky130_fd_sc_hd__inv_1
-xi0 T0 VSS VSS VDD VDD steer_out0 sky130_fd_sc_hd__inv_1
-xb0 steer_out0 VSS VSS VDD VDD steer_dump0 sky130_fd_sc_hd__inv_1
+* steer_outN is low when TN is high, and steer_dumpN is its complement.
+xinv4 T4 VSS VSS VDD VDD steer_out4 sky130_fd_sc_hd__inv_1 $ smallest kit inverter, drives up to 16 splitter gates in 5 ns at ss_cold
+xbuf4 steer_out4 VSS VSS VDD VDD steer_dump4 sky130_fd_sc_hd__inv_1 $ as the inverter before it
+xinv3 T3 VSS VSS VDD VDD steer_out3 sky130_fd_sc_hd__inv_1 $ smallest kit inverter, drives up to 16 splitter gates in 5 ns at ss_cold
+xbuf3 steer_out3 VSS VSS VDD VDD steer_dump3 sky130_fd_sc_hd__inv_1 $ as the inverter before it
+xinv2 T2 VSS VSS VDD VDD steer_out2 sky130_fd_sc_hd__inv_1 $ smallest kit inverter, drives up to 16 splitter gates in 5 ns at ss_cold
+xbuf2 steer_out2 VSS VSS VDD VDD steer_dump2 sky130_fd_sc_hd__inv_1 $ as the inverter before it
+xinv1 T1 VSS VSS VDD VDD steer_out1 sky130_fd_sc_hd__inv_1 $ smallest kit inverter, drives up to 16 splitter gates in 5 ns at ss_cold
+xbuf1 steer_out1 VSS VSS VDD VDD steer_dump1 sky130_fd_sc_hd__inv_1 $ as the inverter before it
+xinv0 T0 VSS VSS VDD VDD steer_out0 sky130_fd_sc_hd__inv_1 $ smallest kit inverter, drives up to 16 splitter gates in 5 ns at ss_cold
+xbuf0 steer_out0 VSS VSS VDD VDD steer_dump0 sky130_fd_sc_hd__inv_1 $ as the inverter before it
 
 .ends trim_dac
