@@ -15,7 +15,7 @@ The dump node is a diode-connected nfet_01v8 (w=2 l=16) whose W/L is 1/16 of the
 | Pin | Direction | Note |
 |---|---|---|
 | VDD, VSS | supply | |
-| IZ | current out | Iz, 1 to 10 uA, taken by a cascoded NMOS sink; the pin sits at VDD − VSG |
+| IZ | current out | Iz, 1 to 10 uA, taken by a cascoded NMOS sink, pin at VDD − VSG |
 | OUT | current out | α·Iz into the squarer/divider input diode (four nfet_01v8 w=2 l=4), 0.55 to 0.8 V |
 | T0 to T4 | logic in | code bits from the calibration logic, T4 is the MSB |
 
