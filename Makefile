@@ -9,6 +9,7 @@ CONFIG := signoff/putratio.toml
 all: rtl
 
 include rtl/rtl.mk
+include tools/tools.mk
 
 # MAIN JOB AT TYPICAL
 # the whole chain with the logic at tt, printing the results table
