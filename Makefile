@@ -6,7 +6,7 @@ CONFIG := signoff/putratio.toml
 
 .PHONY: all typical test signoff clean
 
-all: rtl
+all: rtl gmid
 
 include rtl/rtl.mk
 include tools/tools.mk
