@@ -1,0 +1,21 @@
+# Supply ripple attempts
+
+The ripple testbench (50 mV, 1 MHz on VDD, (10, 5, 5), code 16) gives 5.55 % p-p of the reading at tt against 2 %, schematic. Probing the internal currents in the same run at tt gave these peak-to-peak ripples, each as a share of its own mean:
+
+| Current | Ripple |
+|---|---|
+| input mirror copies to the geometric-mean loop | 0.2 to 0.3 % |
+| Iz copy out of the geometric-mean loop | 0.15 % |
+| trim DAC output into the squarer/divider | 1.4 % |
+| squarer/divider output (Iout/2) | 5.5 % |
+
+So the geometric-mean side is quiet, the DAC's uncascoded PMOS legs (their VSD follows VDD against a diode load) add about 1.4 %, which the squaring doubles, and the squarer/divider adds the rest.
+
+## Attempt 1: VB held to VSS at 1 MHz
+A 20 pF capacitor from VB to VSS (a bench-only trial) filters VB below 1 MHz, so the loops' source nodes stop following VDD. Ripple rose to 10.1 % at tt and the DAC output's share to 5.8 %. VB must keep following VDD, and the trial was dropped.
+
+## Attempt 2: cascode on the squarer/divider's D3 sinks
+D3 is the M3 follower's control node and follows VDD, so its three uncascoded sinks (standing current, alpha·Iz/4, Iout/8) see the ripple on their drains. One shared cascode at VCN brought the ripple from 5.55 to 5.40 % at tt and moved the grid error from 1.89 to 1.97 % FS. Too small a gain to keep; not committed.
+
+## Next
+Cascoded DAC output legs, and a look at the squarer/divider's floating gate node, whose sinks are uncascoded because G sits as low as 0.3 V.
