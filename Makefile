@@ -15,6 +15,7 @@ include tools/tools.mk
 # the whole chain with the logic at tt, printing the results table
 typical: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	@cat build/signoff/putratio.sim.chain/spec/table.md
 
 # WHOLE SIGN-OFF
 signoff: all

@@ -44,7 +44,7 @@ The model agreement row has no model yet. `signoff/pending` lists every row not 
 
 ## Commands
 
-The main job, the whole chain with the logic at typical (power-up, calibration, the 16-point grid), prints the calibration time, the final trim code and the grid error:
+The main job runs the whole chain with the logic at typical (power-up, calibration, the 16-point grid) and prints its figures and their table against the limits:
 
     make typical
 
