@@ -23,13 +23,13 @@ XCX DX VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCY DY VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * STANDING CURRENT
-* 1.25 uA more in every loop device, half a bias unit each: it lifts the 1 uA
-* device out of moderate inversion and turns the loop's departure at unequal
-* inputs from about -20 % to near zero, while equal inputs stay exact
-XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSY DY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.1 uA more in every loop device, from long sinks for matching: it lifts the
+* 1 uA device out of moderate inversion and turns the loop's departure at
+* unequal inputs from about -20 % to near zero, while equal inputs stay exact
+XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSY DY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * IZ GENERATOR
 * diode at the M3 drain takes I3 - (Ix + Iy)/4 - I0 = Iz/2; one copy closes the

@@ -1,0 +1,25 @@
+# Mismatch after trim
+
+The mismatch testbench (30 fixed-seed samples at tt, (10, 2, 5), schematic) first gave a mean of -4.1 % and a standard deviation of 4.9 % of reading after calibration, against 3 % for three sigma. Before calibration the deviation was 9.5 %.
+
+## Where the spread comes from
+An operating point per seed (12 seeds at tt, code 16) gave each stage's ratio and its spread, and the same point in calibration mode gave what the search trims against:
+
+| Stage | Sigma |
+|---|---|
+| X and Y input mirrors, normal mode | 0.8 and 1.5 % |
+| folded Iw copies into X and Y in calibration | 3.1 and 2.1 % |
+| standing-current sinks (1 and 2.4 um2 devices) | 2.1 and 1.9 % |
+| geometric-mean loop with its mirrors, Iz/sqrt(Ix·Iy) | 2.4 % |
+| trim DAC at code 16 | 0.6 % |
+| squarer/divider, 2·(Iout/2)·Iw/(α·Iz)² | 4.8 % |
+| output mirror | 2.7 % |
+| normal-mode output over calibration-mode output (the after-trim error) | 4.8 % |
+
+The output mirror serves both modes, so its error is trimmed out. What the trim cannot remove is whatever differs between the calibration point and (10, 2, 5), and the folded copies that replace the pins in calibration lead that list. The squarer/divider's spread is large because its own positive loop (the output's copies raise both sums) amplifies every offset by about 1/(1 - 0.47) at this point.
+
+## Attempt 1: larger fold and standing-current devices
+The fold's PMOS units went from 4/2 to 16/4 um and the standing-current sinks from 1/4 and 0.6/4 to 3/16 and 2.2/16 um, sized to keep the nominal currents (1.1 and 0.75 uA). In the operating-point check the folded copies' spread fell to 1.7 and 1.4 %, the geometric-mean loop's to 1.5 %, and the after-trim estimate to 2.9 %. The mismatch testbench then gave a mean of -4.9 % and a deviation of 3.6 % of reading after trim (8.6 % before), and the grid error at tt moved from 1.89 to 1.95 % FS. The mean is the nominal error at (10, 2, 5), which is -4.9 % of that 4 uA reading (-0.98 % FS), so the row is still missed on both counts.
+
+## Next
+Loop devices of 16/16 um against the squarer/divider's amplified offsets, with the follower compensation rescaled for their capacitance, and a cal-mode copy of Iw made from the same units as the pins' mirrors.
