@@ -131,7 +131,7 @@ def code_at(table, at):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from the waveforms that the testbenches write with wrdata.")
-    parser.add_argument("figure", choices=["chain", "mismatch", "step", "ripple"])
+    parser.add_argument("figure", choices=["chain", "mismatch", "step", "ripple", "recal"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -151,6 +151,18 @@ def main(argv=None):
                 currents = [average(time, column(table, n), begin, end) for n in ("iout", "ix", "iy", "iw")]
                 ideal = currents[1] * currents[2] / currents[3]
                 print(f"error_{name}_pct = {product_error(*currents) / ideal * 100:.4f}")
+        elif args.figure == "recal":
+            done = column(table, "done")
+            vdd = max(column(table, "vdd"))
+            codes = []
+            for name, (pg_at, read_at) in {"first": (4e-6, 13.9e-6), "second": (15e-6, 24.9e-6), "late_iw": (26e-6, 39.9e-6)}.items():
+                t_done = first_rise(time, done, vdd / 2, after=pg_at)
+                if t_done > read_at:
+                    raise MeasureError(f"{name} calibration not done by {read_at * 1e6:g} us")
+                codes.append(code_at(table, read_at))
+                print(f"code_{name} = {codes[-1]}")
+                print(f"cal_time_{name}_us = {(t_done - pg_at) * 1e6:.4f}")
+            print(f"code_spread = {max(codes) - min(codes)}")
         elif args.figure == "step":
             print(f"settle_us = {settle_time(time, column(table, 'iout'), 2e-6, 0.01) * 1e6:.4f}")
         elif args.figure == "ripple":

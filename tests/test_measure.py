@@ -118,3 +118,25 @@ def test_never_settling_fails():
 def test_command_fails_without_its_waveform(tmp_path, capsys):
     assert measure.main(["step", "--dir", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def logic_table(tmp_path, code, done_at):
+    names = ["time", "vdd", "done"] + [f"t{bit}" for bit in range(5)]
+    rows = []
+    for t in (0.0, done_at - 1e-9, done_at + 1e-9, 2 * done_at):
+        level = 1.8 if t > done_at else 0.0
+        rows.append([t, 1.8, level] + [1.8 * ((code >> bit) & 1) for bit in range(5)])
+    return measure.read_table(write(tmp_path / "logic.dat", names, rows))
+
+
+def test_code_reads_each_bit_with_t0_as_lsb(tmp_path):
+    assert measure.code_at(logic_table(tmp_path, 13, 1e-6), 1.5e-6) == 13
+    assert measure.code_at(logic_table(tmp_path, 22, 1e-6), 1.5e-6) == 22
+
+
+def test_first_rise_after_a_given_time_skips_earlier_edges():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.8, 0.0, 0.0, 1.8, 1.8]
+    assert measure.first_rise(time, values, 0.9, after=2.0) == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, values, 0.9, after=4.5)
