@@ -40,13 +40,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R6
      - MSB decided after the largest step with too little settling, entering from (10, 10, 5)
      - serious
-     - 8 cycles after the switch-over, 20 for the MSB, DONE at cycle 90. The chain enters calibration from (10, 10, 5). The second calibration from (1, 1, 5) is not run yet and is pending
-     - ``chain`` (``cal_time`` 9.05 us), logic testbench
+     - 8 cycles after the switch-over, 20 for the MSB, DONE at cycle 90. The chain enters calibration from (10, 10, 5); a second calibration from (1, 1, 5) gives the same code (13 at tt)
+     - ``chain`` (``cal_time`` 9.05 us), ``recal`` (project row ``recalibration``), logic testbench
    * - R7
      - Calibration with IW absent holds a railed code
      - serious
-     - Rail flag at code 0 or 31, recalibration on every PG rise, and the search waits for the Iw copy to exceed half of IBIAS (IWOK from the W mirror). The chain case with IW arriving after PG is pending
-     - logic testbench (late and absent Iw, second PG, rail flag)
+     - Rail flag at code 0 or 31, recalibration on every PG rise, and the search waits for the Iw copy to exceed half of IBIAS (IWOK from the W mirror). With IW arriving 2 us after PG the calibration ends 11.2 us after PG on the same code
+     - logic testbench (late and absent Iw, second PG, rail flag), ``recal``
    * - R8
      - Whole sign-off run over the 240 CPU-minute budget
      - serious
