@@ -33,7 +33,7 @@ xkickd clock dummy clock VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 p
 xtail tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast turn-on, no current when STROBE is low
 xinc p C tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um2 each, 2.6 mV sigma of threshold for the pair
 xind q dummy tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xinc
-xcrossnc out_n out_p p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; longer than minimum, a tenth of its offset reaches the input
+xcrossnc out_n out_p p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; longer than minimum, 0.15 of its offset reaches the input
 xcrossnd out_p out_n q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xcrossnc
 xcrosspc out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same area as the nfet pair, its offset barely reaches the input
 xcrosspd out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xcrosspc
