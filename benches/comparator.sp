@@ -1,5 +1,6 @@
 comparator decisions at plus and minus a quarter LSB of Iw = 5 uA
 .include cells/comparator.spice
+.include cells/bias.spice
 
 .param lsb = {5u/128}
 .param quarter = {lsb/4}
@@ -7,12 +8,11 @@ comparator decisions at plus and minus a quarter LSB of Iw = 5 uA
 vdd vdd 0 {vdd}
 vcmp vdd vdd_cmp 0
 
-* VMID STAND-IN
-* Kit poly divider and MIM decoupling in place of the bias block, which is not in
-* this tree yet. 500 kohm a side gives the few hundred kohm source of the real VMID.
-xmidtop vdd vmid 0 sky130_fd_pr__res_high_po_0p35 l=540
-xmidbottom vmid 0 0 sky130_fd_pr__res_high_po_0p35 l=540
-xmiddecap vmid 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* VMID FROM THE BIAS BLOCK
+ibias 0 nbias dc 5u
+rbias nbias 0 1g
+cbias nbias 0 1p
+xbias vdd 0 nbias vb vcn vcp vbp vmid bias
 
 * PRODUCT CURRENT
 iproduct vdd c 5u
