@@ -11,13 +11,13 @@ stability: loop gain of every feeder loop, opened at its high-impedance node, at
 * the same instances as the top level, except that each follower's feeder gate
 * (FGX, FGY, FSX, FSQ) is a port instead of being tied to its drain node
 .subckt ip_open VDD VSS IX IY IW IOUT IBIAS CAL T0 T1 T2 T3 T4 GDX FGX GDY FGY SDX FSX SD3 FSQ
-XBIAS VDD VSS IBIAS VB VCN VCP VBP VMID bias
+XBIAS VDD VSS IBIAS VB VBS VCN VCP VBP VMID bias
 XINX VDD VSS VCN CAL IX CALX GDX GSUM GD3 mirror_in
 XINY VDD VSS VCN CAL IY CALY GDY GSUM GD3 mirror_in
 XINW VDD VSS VCN VCP VBP CAL IW SDX SSUM SD3 C CALX CALY IWOK mirror_w
 XGM VDD VSS VB VCN IBIAS GDX FGX GDY FGY GSUM GD3 IZ gm_loop
 XDAC VDD VSS IZ AZ T0 T1 T2 T3 T4 trim_dac
-XSD VDD VSS VB VCN IBIAS SDX FSX SD3 FSQ SSUM AZ OUTH sd_loop
+XSD VDD VSS VBS VCN IBIAS SDX FSX SD3 FSQ SSUM AZ OUTH sd_loop
 XOUT VDD VSS VCP CAL OUTH IOUT C mirror_out
 CWC C VSS 20f
 VCHOLD C VSS 0.9

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBIAS VB VCN VCP VBP VMID
+.subckt bias VDD VSS IBIAS VB VBS VCN VCP VBP VMID
 
 * REFERENCE DIODE
 * two long units so the IBIAS copies match the mirror units
@@ -16,6 +16,14 @@ XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XNB1 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB2 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SQUARER/DIVIDER GATE BIAS
+* its loop devices carry at most Iw/2 + I0 on the fixed side, so the replica
+* is 3/8 of the loop W/L at 5 uA (about 13 uA in a loop device) and lifts the
+* floating gate node clear of its sinks at the slow cold corner
+XNS1 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS2 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * NMOS CASCODE BIAS
 * weak diode, one unit VGS plus about 0.35 V above the units' saturation
