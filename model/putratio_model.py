@@ -161,15 +161,43 @@ def squarer_divider(device, ix, iz, standing):
         i3 = (ix + iy + 2 * iz) / 4
         return float(device.vsg(ix + standing) + device.vsg(iy + standing) - 2 * device.vsg(i3 + standing))
 
+    # the loop wants My below zero at small Iz, but the output diode only cuts off
+    if mismatch(0.0) >= 0:
+        return 0.0
+
     # the fitted law holds only over the swept currents, so the bracket starts at
     # twice the square-law answer and widens only as far as it must
-    low = 1e-15 - standing * 0.999
     high = 2 * iz**2 / ix + ix
     for _ in range(8):
         if mismatch(high) > 0:
             break
         high *= 1.5
-    return bisect(mismatch, low, high)
+    return bisect(mismatch, 0.0, high)
+
+
+# LOOP FIT TO A BLOCK RUN
+def fit_loop(solve, inputs, measured, standing_guess, steps=41):
+    """Standing current, gain and offset that bring a loop's solution onto a block run.
+
+    For each trial standing current the gain and offset follow from a linear least-squares
+    fit; the standing current is taken on a grid and refined once around the best point.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if len(inputs) != measured.size or measured.size < 3:
+        raise ModelError("too few block points for a loop fit")
+
+    def trial(standing):
+        solved = np.array([solve(*point, standing) for point in inputs])
+        design = np.column_stack([solved, np.ones_like(solved)])
+        (gain, offset), *_ = np.linalg.lstsq(design, measured, rcond=None)
+        rms = float(np.sqrt(np.mean((design @ [gain, offset] - measured) ** 2)))
+        return rms, standing, float(gain), float(offset)
+
+    best = min(trial(standing) for standing in np.linspace(0.2, 2.5, steps) * standing_guess)
+    step = 2.3 * standing_guess / (steps - 1)
+    best = min(trial(standing) for standing in np.linspace(best[1] - step, best[1] + step, 21) if standing > 0)
+    rms, standing, gain, offset = best
+    return standing, gain, offset, rms
 
 
 # WHOLE CHAIN
@@ -179,11 +207,15 @@ class Chain:
     sd_device: object
     gm_standing: float
     sd_standing: float
+    gm_gain: float = 1.0
+    gm_offset: float = 0.0
+    sd_gain: float = 1.0
+    sd_offset: float = 0.0
 
     def output(self, ix, iy, iw, code):
-        iz = geometric_mean(self.gm_device, ix, iy, self.gm_standing)
-        my = squarer_divider(self.sd_device, iw / 2, trim_gain(code) * iz / 2, self.sd_standing)
-        return 2 * my
+        iz = self.gm_gain * geometric_mean(self.gm_device, ix, iy, self.gm_standing) + self.gm_offset
+        my = self.sd_gain * squarer_divider(self.sd_device, iw / 2, trim_gain(code) * iz / 2, self.sd_standing) + self.sd_offset
+        return 2 * max(my, 0.0)
 
     def calibrate(self, iw=IW):
         """Largest code whose output at X = Y = Iw is not above Iw (1 + 1/256)."""

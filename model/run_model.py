@@ -7,11 +7,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from putratio_model import CODES, FULL_SCALE, GRID, IW, Chain, ModelError, fit_device, thermal_voltage, worst  # noqa: E402
+from putratio_model import (  # noqa: E402
+    CODES, FULL_SCALE, GRID, IW, Chain, ModelError, fit_device, fit_loop, geometric_mean, squarer_divider, thermal_voltage, worst,
+)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWEEP = [0.5e-6 + 0.25e-6 * k for k in range(59)]
 SINK_DRAIN = 0.7
+SD_INPUTS = [0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 5.5e-6]
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -138,6 +141,72 @@ def fit(folder, header, netlist, temp):
     return device, rms, values["standing_gm"], values["standing_sd"]
 
 
+# LOOP BLOCK RUNS
+def bias_lines():
+    return """* BIAS BLOCK FROM 5 UA THROUGH 1 GOHM || 1 PF
+ib 0 nb dc 5u
+rb nb 0 1g
+cb nb 0 1p
+xbias vdd 0 nb vb vcn vcp vbp vmid bias
+"""
+
+
+def gm_block_deck(header, netlist):
+    text = deck_head("model block: geometric-mean loop with ideal input currents", header, netlist, top=False)
+    text += bias_lines() + """
+* LOOP WITH ITS INPUTS AND SUMS
+* IZ is held where the trim DAC diode holds it
+xgm vdd 0 vb vcn nb dx dx dy dy g d3 iz gm_loop
+isx dx 0 dc 5u
+isy dy 0 dc 5u
+isg g 0 dc 2.5u
+is3 d3 0 dc 2.5u
+vz iz 0 {vdd-0.65}
+
+.control
+set num_threads=1
+"""
+    for i, ix in enumerate(GRID):
+        for j, iy in enumerate(GRID):
+            text += f"alter isx dc = {ix:g}\nalter isy dc = {iy:g}\nalter isg dc = {(ix + iy) / 4:g}\nalter is3 dc = {(ix + iy) / 4:g}\n"
+            text += f"op\nlet gm_{i}_{j} = -i(vz)\nprint gm_{i}_{j}\n"
+    return text + ".endc\n.end\n"
+
+
+def sd_block_deck(header, netlist):
+    text = deck_head("model block: squarer/divider loop with ideal input currents", header, netlist, top=False)
+    text += bias_lines() + f"""
+* LOOP WITH IW/2 AT X, IW/8 SUMS AND ALPHA IZ FROM AN IDEAL SOURCE
+* OUTH is held where the output mirror's diode holds it
+xsd vdd 0 vb vcn nb sx sx s3 s3 sg az oh sd_loop
+isx sx 0 dc {IW / 2:g}
+isg sg 0 dc {IW / 8:g}
+is3 s3 0 dc {IW / 8:g}
+iaz vdd az dc 5u
+voh oh 0 {{vdd-1.15}}
+
+.control
+set num_threads=1
+"""
+    for k, iz in enumerate(SD_INPUTS):
+        text += f"alter iaz dc = {2 * iz:g}\nop\nlet sd_{k} = -i(voh)\nprint sd_{k}\n"
+    return text + ".endc\n.end\n"
+
+
+def fit_loops(folder, header, netlist, device, standing_gm, standing_sd):
+    log = run_ngspice(folder, "gm_block", gm_block_deck(header, netlist))
+    names = [f"gm_{i}_{j}" for i in range(len(GRID)) for j in range(len(GRID))]
+    measured = [read_values(log, [name])[name] for name in names]
+    inputs = [(ix, iy) for ix in GRID for iy in GRID]
+    gm = fit_loop(lambda ix, iy, standing: geometric_mean(device, ix, iy, standing), inputs, measured, standing_gm)
+
+    log = run_ngspice(folder, "sd_block", sd_block_deck(header, netlist))
+    measured = [read_values(log, [f"sd_{k}"])[f"sd_{k}"] for k in range(len(SD_INPUTS))]
+    inputs = [(IW / 2, iz) for iz in SD_INPUTS]
+    sd = fit_loop(lambda ix, iz, standing: squarer_divider(device, ix, iz, standing), inputs, measured, standing_sd)
+    return gm, sd
+
+
 # TRANSISTOR REFERENCE
 def calibration_deck(header, netlist, vdd):
     text = deck_head("model reference: calibration-mode operating point at every code", header, netlist)
@@ -210,7 +279,13 @@ def main():
         print(f"standing_gm_ua = {standing_gm * 1e6:.4f}")
         print(f"standing_sd_ua = {standing_sd * 1e6:.4f}")
 
-        chain = Chain(device, device, standing_gm, standing_sd)
+        gm, sd = fit_loops(folder, header, netlist, device, standing_gm, standing_sd)
+        for name, (standing, gain, offset, loop_rms) in {"gm": gm, "sd": sd}.items():
+            print(f"{name}_standing_ua = {standing * 1e6:.4f}")
+            print(f"{name}_gain = {gain:.5f}")
+            print(f"{name}_offset_na = {offset * 1e9:.3f}")
+            print(f"{name}_fit_rms_na = {loop_rms * 1e9:.3f}")
+        chain = Chain(device, device, gm[0], sd[0], gm[1], gm[2], sd[1], sd[2])
         model_code = chain.calibrate()
         model_errors = chain.grid_errors(model_code)
 
