@@ -103,17 +103,23 @@ DUT = "\nxdut vdd 0 pinx piny pinw pinout nb cal hold strobe t0 t1 t2 t3 t4 cmp 
 
 
 # BLOCK RUN FOR THE FIT
+def bias_lines():
+    return """* BIAS BLOCK FROM 5 UA THROUGH 1 GOHM || 1 PF
+ib 0 nb dc 5u
+rb nb 0 1g
+cb nb 0 1p
+xbias vdd 0 nb vb vcn vcp vbp vmid bias
+"""
+
+
 def fit_deck(header, netlist):
     text = deck_head("model fit: diode-connected loop device and the standing-current sinks", header, netlist, top=False)
     text += f"""* LOOP DEVICE AS A DIODE
 xmd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 idiode d 0 dc 1u
 
+{bias_lines()}
 * SINKS MIRRORED FROM THE BIAS BLOCK
-ib 0 nb dc 5u
-rb nb 0 1g
-cb nb 0 1p
-xbias vdd 0 nb vb vcn vcp vbp vmid bias
 vgm gmd 0 {SINK_DRAIN}
 xsgm gmd nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vsd sdd 0 {SINK_DRAIN}
@@ -142,15 +148,6 @@ def fit(folder, header, netlist, temp):
 
 
 # LOOP BLOCK RUNS
-def bias_lines():
-    return """* BIAS BLOCK FROM 5 UA THROUGH 1 GOHM || 1 PF
-ib 0 nb dc 5u
-rb nb 0 1g
-cb nb 0 1p
-xbias vdd 0 nb vb vcn vcp vbp vmid bias
-"""
-
-
 def gm_block_deck(header, netlist):
     text = deck_head("model block: geometric-mean loop with ideal input currents", header, netlist, top=False)
     text += bias_lines() + """
