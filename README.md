@@ -40,7 +40,7 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-23)
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
 
-The model agreement row has no model yet. `signoff/pending` lists every row not met and every part not built, with its reason.
+The model agreement row is not in the table above, because it comes from `signoff sim signoff/putratio.toml model` at each corner rather than the whole run: 0.17 % of 20 uA at tt, 2.52 at ss_cold and 0.93 at ff_hot against 0.5 (`doc/notes/model.md`). `signoff/pending` lists every row not met and every part not built, with its reason.
 
 ## Commands
 
