@@ -36,10 +36,10 @@ The limit of 0.5 % of 20 uA is met at tt only.
 ## Where it falls short
 - The fitted θ is negative at every corner. With a constant n the interpolation does not follow the device from 0.5 to 15 uA, and θ takes up the shape, so it is not a mobility figure. The diode fit itself is good to 0.3 mV rms.
 - The geometric-mean block is not symmetric in X and Y, and the model is. At ff_hot it gives Iz = 3.46 uA at (1, 10) and 3.14 uA at (10, 1). Operating points of the block show the source-drain voltages of the four loop devices spread by up to 0.45 V, and at ff_hot MX sits 11 mV above its saturation voltage at (1, 10). The loop equation has no drain-voltage term.
-- At ss_cold the squarer/divider block compresses at high output (9.42 uA at Iz' = 5 uA, where the loop equation with the sink current gives 10.16 uA). A standing current, gain and offset cannot follow it, and the fit leaves 94 nA rms.
+- At ss_cold the squarer/divider block compresses at high output (9.42 uA at Iz' = 5 uA, where the loop equation with the sink current gives 10.16 uA). Its M4 sum node falls to 0.21 V and the copies on it lose current, so I3 and I4 are no longer equal (`sd_sum_headroom.md`). A standing current, gain and offset cannot follow it, and the fit leaves 94 nA rms.
 - The model's code is 2 to 5 below the transistors' because the mirrors are ideal. The calibration removes a constant gain, so this moves the grid error little.
 
-The next step is a drain-voltage term for the loop devices and the sum copies, with the feeder and diode voltages modelled from the same block runs.
+The next step is a drain-voltage term for the loop devices and the sum copies, with the feeder, diode and sum-node voltages modelled from the same block runs.
 
 ## Reference against the chain testbench
 At tt the reference picks code 13 and gives 1.95 %, the same code and figure as the chain testbench. At ss_cold it gives 6.40 % at code 18 against 4.78 % from the chain. Each code step moves the error at (10, 10) by about 0.8 % of full scale, and code 19 already gives 5.77 %, so a chain calibration two codes higher would account for the difference. We have not checked the chain's code at ss_cold.
