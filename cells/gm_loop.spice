@@ -11,10 +11,10 @@ XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 * FLIPPED-VOLTAGE-FOLLOWER FEEDERS
 * the feeder gates are ports (FX, FY) tied to DX, DY at the top level, so the
 * stability testbench can open each loop at its high-impedance node
-* wide and short, so VSG stays near 1 V from 2 to 20 uA and DX, DY sit
+* wide, so VSG stays near 1.1 V from 2 to 20 uA and DX, DY sit
 * between the sinks' cascodes and the loop devices' triode edge
-XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFQ Q FY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFQ Q FY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * FOLLOWER COMPENSATION
 * 5 and 10 pF of MIM on the high-impedance drains, referred to VDD like the feeder

@@ -11,8 +11,8 @@ XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16
 * FLIPPED-VOLTAGE-FOLLOWER FEEDERS
 * Q follows the M3 drain here, since the My current is the unknown; the
 * feeder gates are ports (FX, FQ) tied to DX, D3 at the top level
-XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFQ Q FQ VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFP P FX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFQ Q FQ VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * FOLLOWER COMPENSATION
 * 10 and 5 pF of MIM on the high-impedance drains, referred to VDD
