@@ -12,7 +12,7 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
                                                                             ▲                     │ cal
  IW ──►[mirror_w]──Iw/2, Iw/8 sums──────────────────────────────────────────┘                     ▼
             └──Iw copies to X and Y in cal, reference Iw + Iw/256 ─────────────────────────►[comparator]──CMP──►[cal_sar]
- IBIAS ──►[bias]──VB, VCN, VCP, VBP, VMID, standing currents                                              │
+ IBIAS ──►[bias]──VB, VBS, VCN, VCP, VBP, VMID, standing currents                                         │
  CLK, PG ──────────────────────────────────────────────────────────────────────────────────────────────►[cal_sar]──► CAL, HOLD, STROBE, T[4:0], DONE, RAIL
 ```
 

@@ -15,4 +15,4 @@ Every loop device carries a standing current I0 on top of its signal current: th
 | 1.25 uA | 0.75 uA | 1.8 |
 | 2.0 uA | 2.0 uA | 8.4 |
 
-The cells use 1.25 and 0.75 uA, made as half and 0.3 of a bias unit. With the transistor sinks the chain testbench gives 1.89 % of full scale at tt after calibration (schematic). I0 comes from IBIAS, so it does not track the inversion level over corners.
+The cells first used 1.25 and 0.75 uA nominal, made as half and 0.3 of a bias unit; with the transistor sinks the chain testbench gave 1.89 % of full scale at tt after calibration (schematic). For matching the sinks later became long devices (3/16 and 2.2/16 um) carrying about 1.1 and 0.75 uA, and the squarer/divider got its own gate bias; the corner figures that followed are in `static_error_corners.md`. I0 comes from IBIAS, so it does not track the inversion level over corners.
