@@ -17,5 +17,8 @@ A 20 pF capacitor from VB to VSS (a bench-only trial) filters VB below 1 MHz, so
 ## Attempt 2: cascode on the squarer/divider's D3 sinks
 D3 is the M3 follower's control node and follows VDD, so its three uncascoded sinks (standing current, alpha·Iz/4, Iout/8) see the ripple on their drains. One shared cascode at VCN brought the ripple from 5.55 to 5.40 % at tt and moved the grid error from 1.89 to 1.97 % FS. Too small a gain to keep; not committed.
 
+## Attempt 3: trim DAC cascodes and a filtered splitter well
+The DAC's output ripple turned out to be displacement current through junctions and overlaps into OUT, not drain conductance. Self-biased lvt cascodes on every unit group and a separate, filtered n-well for the splitters brought it from 1.46 to 0.19 % at tt with Iz = 5 uA (see `dac_supply_rejection.md`). The whole IP went from 5.55 to 3.94 % at tt, 11.86 to 11.27 % at ss_cold and 4.70 to 3.21 % at ff_hot, and the grid error at tt from 1.892 to 1.890 % FS. Kept.
+
 ## Next
-Cascoded DAC output legs, and a look at the squarer/divider's floating gate node, whose sinks are uncascoded because G sits as low as 0.3 V.
+The squarer/divider's floating gate node, whose sinks are uncascoded because G sits as low as 0.3 V, and at ss_cold the geometric-mean side, whose Iz already carries 8 % p-p into the DAC.
