@@ -36,7 +36,9 @@ XN4 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MID-RAIL
-* 2 x 180 kOhm of high-resistance poly, 2.5 uA, decoupled by 4 pF of MIM
+* 2 x 60 kOhm of high-resistance poly (about 1 kOhm per um at 0.35 um wide),
+* 15 uA, low enough that the comparator's hold current moves VMID little;
+* decoupled by 4 pF of MIM
 XRM1 VDD VMID VSS sky130_fd_pr__res_high_po_0p35 l=60
 XRM2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=60
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50

@@ -5,14 +5,14 @@ XINV1 CAL VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_1
 XINV2 CALB VSS VSS VDD VDD CALT sky130_fd_sc_hd__inv_1
 
 * HIGH-SWING INPUT
-* wide short units keep VSG near 1.15 V at 10 uA, so INH stays above the
-* squarer/divider's cascoded sink at the low supply
+* W/L of 16 keeps VSG near 1.15 V at 10 uA, so INH stays above the
+* squarer/divider's cascoded sink at the low supply; 64 um2 for matching
 XIC INH VCP PC VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP1 PC INH VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP1 PC INH VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * 1:2 OUTPUT, CASCODED
-XO1 PO INH VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XO2 PO INH VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XO1 PO INH VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XO2 PO INH VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XOC PX VCP PO VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * STEERING

@@ -20,12 +20,12 @@ XCX DX VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XC3 D3 VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * STANDING CURRENT
-* 0.75 uA more in every loop device, from long sinks for matching; the sink
+* 0.9 uA more in every loop device, from long sinks for matching; the sink
 * on the output diode takes it back out of My, so the diode carries Iout/2 alone
-XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=16 ad=0.64 as=0.64 pd=4.98 ps=4.98
-XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=16 ad=0.64 as=0.64 pd=4.98 ps=4.98
-XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=16 ad=0.64 as=0.64 pd=4.98 ps=4.98
-XSO OD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=16 ad=0.64 as=0.64 pd=4.98 ps=4.98
+XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XSO OD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * SCALED IZ INPUT
 * four units take alpha*Iz from the trim DAC, one unit to each sum node

@@ -1,5 +1,7 @@
 # Loop device size
 
+These runs were made on the revision before the long standing-current sinks, the squarer/divider's own gate bias VBS and the 16/1 um feeders (see `static_error_corners.md`), so "present" below means that revision.
+
 Both translinear loops use one pfet_01v8_lvt size, each device in its own n-well with source tied to bulk. The loop gate bias VB comes from an lvt replica in the bias block at a quarter of the loop W/L, and every loop device carries a standing current from an nfet sink (l = 4) gated from the bias reference. We compared loop sizes around W/L = 1 and retuned the two standing currents for each size at tt. The replica was scaled with every size, at the loop's own L, to keep its quarter W/L. Every other device was left as it is.
 
 ## How the figures were found

@@ -23,3 +23,8 @@ The fold's PMOS units went from 4/2 to 16/4 um and the standing-current sinks fr
 
 ## Next
 Loop devices of 16/16 um against the squarer/divider's amplified offsets, with the follower compensation rescaled for their capacitance, and a cal-mode copy of Iw made from the same units as the pins' mirrors.
+
+## Attempt 2: larger W-mirror and output-mirror units
+The W mirror's units went from 2/4 to 4/8 um (its folded PMOS units from 16/4 to 32/8 um) and the output mirror's from 16/1 to 32/2 um, so every device that sets the calibration-mode gain has four times the area. The squarer/divider's standing current was retuned to about 0.9 uA, since the larger sum legs moved (10, 10, 5). The operating-point check put the after-trim estimate at 1.6 % and the folded copies at 0.8 and 0.5 %. The mismatch testbench gave a mean of -1.8 % and a deviation of 2.2 % of reading after trim (7.5 % before), and the grid error at tt stayed at 1.95 % FS. Three sigma after trim is 6.6 %, so the row is still missed.
+
+The bigger mirrors put about 10 pF of gate on IW, which only the late-IW recalibration case sees.
