@@ -15,7 +15,7 @@ XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * loop-device VSG at 20 uA below VDD and the feeders keep about 0.2 V at 10 uA
 XNB1 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB2 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * SQUARER/DIVIDER GATE BIAS
 * its loop devices carry at most Iw/2 + I0 on the fixed side, so the replica
@@ -23,7 +23,7 @@ XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * floating gate node clear of its sinks at the slow cold corner
 XNS1 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS2 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=8 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * NMOS CASCODE BIAS
 * weak diode, one unit VGS plus about 0.35 V above the units' saturation

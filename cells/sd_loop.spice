@@ -1,12 +1,12 @@
 .subckt sd_loop VDD VSS VB VCN VBN DX FX D3 FQ G AZ OUTH
 
 * TRANSLINEAR LOOP
-* same lvt 8/8 devices as the geometric-mean loop; run at half scale so the
+* same lvt 10/8 devices as the geometric-mean loop; run at half scale so the
 * output device sees at most 10 uA
-XMX DX VB P P sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 G G P P sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMY OD G Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMX DX VB P P sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 G G P P sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMY OD G Q Q sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3 D3 VB Q Q sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * FLIPPED-VOLTAGE-FOLLOWER FEEDERS
 * Q follows the M3 drain here, since the My current is the unknown; the
@@ -20,12 +20,12 @@ XCX DX VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XC3 D3 VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * STANDING CURRENT
-* 0.9 uA more in every loop device, from long sinks for matching; the sink
+* 1.0 uA more in every loop device, from long sinks for matching; the sink
 * on the output diode takes it back out of My, so the diode carries Iout/2 alone
-XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
-XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
-XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
-XSO OD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=16 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XSX DX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XSG G VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XS3 D3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XSO OD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * SCALED IZ INPUT
 * four units take alpha*Iz from the trim DAC, one unit to each sum node

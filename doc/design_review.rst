@@ -15,7 +15,7 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R1
      - pfet_01v8 loop at ss, 0 °C, 1.71 V: VSG of 1.6 V at 10 uA leaves no room for feeder, gate offset and sink
      - serious
-     - Loop devices are pfet_01v8_lvt 8/8 um in own wells, source tied to bulk; sinks on the gate nodes are single long nfets. Stated in the README. At ff_hot the smallest margin is still negative (-21 mV), listed as pending
+     - Loop devices are pfet_01v8_lvt 10/8 um in own wells, source tied to bulk; sinks on the gate nodes are single long nfets. Stated in the README. At ff_hot the smallest margin is still negative (-21 mV), listed as pending
      - ``headroom`` (project row ``loop_headroom``), ``static_error`` at ss_cold
    * - R2
      - Square-law departure at unequal inputs and a truncating SAR exceed 2.5 % FS at the grid corners
@@ -60,7 +60,7 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R10
      - Loop offsets against speed
      - minor
-     - 8/8 um loop devices kept. The spread before trim (3σ band -31 to +25 % of reading) exceeds the trim span, so this case still fails and is pending
+     - 10/8 um loop devices (80 um2). The spread before trim (3σ band -31 to +25 % of reading) exceeds the trim span, so this case still fails and is pending
      - ``mismatch`` rows
    * - R11
      - Ripple budget had no margin

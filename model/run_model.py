@@ -108,22 +108,22 @@ def bias_lines():
 ib 0 nb dc 5u
 rb nb 0 1g
 cb nb 0 1p
-xbias vdd 0 nb vb vcn vcp vbp vmid bias
+xbias vdd 0 nb vb vbs vcn vcp vbp vmid bias
 """
 
 
 def fit_deck(header, netlist):
     text = deck_head("model fit: diode-connected loop device and the standing-current sinks", header, netlist, top=False)
     text += f"""* LOOP DEVICE AS A DIODE
-xmd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 idiode d 0 dc 1u
 
 {bias_lines()}
 * SINKS MIRRORED FROM THE BIAS BLOCK
 vgm gmd 0 {SINK_DRAIN}
-xsgm gmd nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsgm gmd nb 0 0 sky130_fd_pr__nfet_01v8 w=3.75 l=16 ad=1.09 as=1.09 pd=8.08 ps=8.08
 vsd sdd 0 {SINK_DRAIN}
-xssd sdd nb 0 0 sky130_fd_pr__nfet_01v8 w=2.2 l=16 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xssd sdd nb 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 .control
 set num_threads=1
@@ -175,7 +175,7 @@ def sd_block_deck(header, netlist):
     text += bias_lines() + f"""
 * LOOP WITH IW/2 AT X, IW/8 SUMS AND ALPHA IZ FROM AN IDEAL SOURCE
 * OUTH is held where the output mirror's diode holds it
-xsd vdd 0 vb vcn nb sx sx s3 s3 sg az oh sd_loop
+xsd vdd 0 vbs vcn nb sx sx s3 s3 sg az oh sd_loop
 isx sx 0 dc {IW / 2:g}
 isg sg 0 dc {IW / 8:g}
 is3 s3 0 dc {IW / 8:g}

@@ -60,7 +60,7 @@ The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Ica
 
 ## Deviation from the specification
 
-The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in `doc/gmid_summary.md`), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 8/8 um needs 1.17 V there. Each loop device sits in its own n-well with source tied to bulk.
+The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in `doc/gmid_summary.md`), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um, the size used, needs 1.12 V there (1.17 V at 8/8 um). Each loop device sits in its own n-well with source tied to bulk.
 
 ## Layout of the repository
 

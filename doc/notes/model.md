@@ -3,7 +3,7 @@
 The model computes the grid error after calibration from the two loop equations, with every parameter fitted to block runs at the corner under test. It is the `model` command bench (`model/run_model.py`, equations in `model/putratio_model.py`), and it compares its figure with an operating-point reference of the transistor-level IP.
 
 ## Model
-- Loop device law: the pfet_01v8_lvt 8/8 um device follows an EKV interpolation with a degradation factor, I = 2nβUt²F² / (1 + θ·2nUt·F) with F = ln(1 + exp((VSG − VT)/(2nUt))). VT, n, β and θ are fitted to VSG(I) of one diode-connected device with source tied to bulk, swept from 0.5 to 15 uA. The law is inverted in closed form, so each loop needs only VSG(I).
+- Loop device law: the pfet_01v8_lvt 10/8 um loop device follows an EKV interpolation with a degradation factor, I = 2nβUt²F² / (1 + θ·2nUt·F) with F = ln(1 + exp((VSG − VT)/(2nUt))). VT, n, β and θ are fitted to VSG(I) of one diode-connected device with source tied to bulk, swept from 0.5 to 15 uA. The law is inverted in closed form, so each loop needs only VSG(I).
 - Loops: both loops solve VSG(Ix + I0) + VSG(Iy + I0) = 2·VSG(I3 + I0) with I3 = (Ix + Iy + 2Iz)/4 by bisection. The geometric-mean loop solves for Iz. The squarer/divider has Iw/2 at X and αIz/2 in the sums and solves for its My current, which is Iout/2. When the loop asks for a negative My the output diode is cut off, and the model returns zero.
 - Block corrections: each loop is also run alone, with ideal input and sum currents and the bias block. The geometric-mean loop runs on the 16 grid points and the squarer/divider on nine values of Iz' at Iw = 5 uA. Each loop's standing current, output gain and output offset are fitted to its own block run. The standing currents of the sinks are also measured on their own and printed, but the loops use the fitted ones.
 - Mirrors and trim: input, Iw and output mirrors are ideal, and α = (240 + code)/256.
