@@ -15,18 +15,18 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R1
      - pfet_01v8 loop at ss, 0 °C, 1.71 V: VSG of 1.6 V at 10 uA leaves no room for feeder, gate offset and sink
      - serious
-     - Loop devices are pfet_01v8_lvt 10/8 um in own wells, source tied to bulk; sinks on the gate nodes are single long nfets. Stated in the README. At ff_hot the smallest margin is still negative (-21 mV), listed as pending
+     - Loop devices are pfet_01v8_lvt 10/8 um in own wells, source tied to bulk; sinks on the gate nodes are single long nfets. Stated in the README. Longer feeders and 10/8 um loop devices keep at least 183 mV of saturation margin at every corner
      - ``headroom`` (project row ``loop_headroom``), ``static_error`` at ss_cold
    * - R2
      - Square-law departure at unequal inputs and a truncating SAR exceed 2.5 % FS at the grid corners
      - serious
-     - Comparator reference carries Iw/256 more during the search. Simulation showed moderate inversion, not mobility degradation, to dominate (-20 % of Iz at (1, 10)), so every loop device carries a standing current that reverses the departure. 1.89 % FS at tt; ss_cold and ff_hot still miss and are pending
+     - Comparator reference carries Iw/256 more during the search. Simulation showed moderate inversion, not mobility degradation, to dominate (-20 % of Iz at (1, 10)), so every loop device carries a standing current that reverses the departure. 1.95 % FS at tt and 2.41 at ff_hot; ss_cold (3.26) is pending
      - ``chain`` (``function_typ``, ``static_error``); loop-size study in the notes
    * - R3
      - Squarer/divider copied from the geometric-mean loop latches up, since more My current raises the error node
      - serious
      - The squarer/divider's My drain feeds a diode whose copies raise both sums, a positive loop with gain sqrt(Iy')/(sqrt(Ix') + sqrt(Iy')) below one; the M3 follower, not My, sets Q. Both followers are compensated
-     - ``stability`` (``sd_phase_margin``, pending at 43 to 53 deg), ``startup``
+     - ``stability`` (``sd_phase_margin``, pending at 46 to 52 deg), ``startup``
    * - R4
      - NMOS Iw copies on NMOS input diodes pull the X node to VSS in calibration and rail the code
      - serious
@@ -60,22 +60,22 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - R10
      - Loop offsets against speed
      - minor
-     - 10/8 um loop devices (80 um2). The spread before trim (3σ band -31 to +25 % of reading) exceeds the trim span, so this case still fails and is pending
+     - 10/8 um loop devices (80 um2). The spread before trim (3σ band -23 to +23 % of reading) still exceeds the trim span, and after trim the band is -6.0 to +7.3 %, pending
      - ``mismatch`` rows
    * - R11
      - Ripple budget had no margin
      - minor
-     - Allocation kept at 1.5 uA/V. The schematic gives 5.6 % p-p at tt against 2 %, listed as pending
+     - Allocation kept at 1.5 uA/V. The trim DAC's outputs were made to follow VDD; the schematic gives 3.6 % p-p at tt against 2 %, listed as pending
      - ``ripple`` (``supply_ripple``)
    * - R12
      - trim_up had 0.5 % margin
      - minor
-     - α(code) = (240 + code)/256, giving -6.22 and +5.84 % in simulation
+     - α(code) = (240 + code)/256, giving -6.25 and +5.86 % in simulation
      - ``dac`` (``trim_down``, ``trim_up``, ``trim_steps``); planted fault ``dac_bit_swap``
    * - R13
      - Input mirror τ of 0.41 us at 1 uA with a 1 pF pin
      - minor
-     - Step budget carries the input mirror; 1.20 us to 1 % at ss_cold
+     - Step budget carries the input mirror; 1.26 us to 1 % at ss_cold
      - ``step`` (``settle``)
    * - S1
      - The drawn core (both loops, sinks, sum legs, Iw replica legs) matches no subcircuit, so LVS and extracted simulation cannot replace it and rows bound to the extracted core would pass on schematics

@@ -18,29 +18,31 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-23), every block simulated as its schematic netlist with junction areas and estimated wire loads; nothing is extracted yet. The mismatch rows come from 30 fixed-seed samples at tt.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-23, SIGNOFF OPEN), every block simulated as its schematic netlist with junction areas and estimated wire loads; nothing is extracted yet. The mismatch rows come from 30 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.89 | 4.78 | 3.89 | met at tt, pending elsewhere |
-| calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
-| error at (10, 2, 5) after trim, mean and 3σ band (% of reading) | 3σ ≤ 3 | -4.1, -18.7 to +10.5 | | | pending |
-| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | -31.5 to +25.2 | | | |
-| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 5.55 | 11.86 | 4.70 | pending |
-| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.20 | | met |
-| supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 124 | | | met |
-| geometric-mean phase margin (deg) | ≥ 60 | 67.0 | 69.2 | 66.4 | met |
-| squarer/divider phase margin (deg) | ≥ 60 | 44.7 | 52.9 | 42.7 | pending |
+| grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.95 | 3.26 | 2.41 | met at tt and ff_hot, pending at ss_cold |
+| calibration time after PG (us) | ≤ 10 | 9.05 | 9.06 | 9.05 | met |
+| error at (10, 2, 5) after trim, mean ± 3σ (% of reading) | 3σ ≤ 3 | -6.0 to +7.3 | | | pending |
+| error at (10, 2, 5) before trim, mean ± 3σ (% of reading) | printed | -23.2 to +23.0 | | | |
+| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 3.56 | 10.85 | 3.09 | pending |
+| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.26 | | met |
+| supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 131 | | | met |
+| geometric-mean phase margin (deg) | ≥ 60 | 71.6 | 73.3 | 69.7 | met |
+| squarer/divider phase margin (deg) | ≥ 60 | 48.9 | 51.7 | 46.3 | pending |
 | start-up from 0 V | started | yes | yes | yes | met |
-| trim down / up (% of Iz) | ≥ 5 | 6.22 / 5.84 | 6.22 / 5.83 | 6.23 / 5.84 | met |
+| trim down / up (% of Iz) | ≥ 5 | 6.25 / 5.86 | 6.25 / 5.86 | 6.25 / 5.86 | met |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | met |
-| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 14.7 | 14.2 | 14.8 | |
-| loop-device saturation margin (mV) | ≥ 50 | 212 | 176 | -21 | pending |
+| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 14.4 | 14.3 | 14.5 | |
+| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.09 | 1.32 | 1.91 | pending |
+| loop-device saturation margin (mV) | ≥ 50 | 402 | 365 | 183 | met |
 | comparator decisions at ±¼ LSB | 2 of 2 | 2 | 2 | 2 | met |
+| trim code spread over three calibrations | 0 | 0 | 0 | 0 | met |
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
 
-The model agreement row is not in the table above, because it comes from `signoff sim signoff/putratio.toml model` at each corner rather than the whole run: 0.17 % of 20 uA at tt, 2.52 at ss_cold and 0.93 at ff_hot against 0.5 (`doc/notes/model.md`). `signoff/pending` lists every row not met and every part not built, with its reason.
+The saturation margin, comparator and recalibration rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met and every part not built, with its reason.
 
 ## Commands
 
@@ -56,7 +58,7 @@ The project's tests (the measurement scripts, the gm/ID table arithmetic, the DA
 
 ## Tools
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys and OpenROAD with the sky130hd platform, and the sky130A kit under `$PDK_ROOT`. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN or FAIL, so it is not signed off.
+The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys and OpenROAD with the sky130hd platform, and the sky130A kit under `$PDK_ROOT`. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, so it is not signed off.
 
 ## Deviation from the specification
 
