@@ -50,7 +50,7 @@ The main job runs the whole chain with the logic at typical (power-up, calibrati
 
     make typical
 
-The project's tests (the measurement scripts, the gm/ID table arithmetic, the DAC figures, the logic co-simulation):
+The project's tests (the measurement scripts, the gm/ID table arithmetic, the DAC figures, the model, the logic co-simulation and the flow report):
 
     make test
 
@@ -71,6 +71,7 @@ The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification nam
 | `cells/` | one SPICE subcircuit per block, the top `putratio.spice`, the logic's co-simulation wrapper `cal_sar.spice` |
 | `benches/` | one ngspice deck per figure and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the calibration logic, its testbench, its OpenROAD flow |
+| `model/` | the Python model of the grid error and its command bench |
 | `tools/` | the gm/ID table generator |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | review table, DAC design, gm/ID summary, design notes |
