@@ -21,10 +21,13 @@ The output mirror serves both modes, so its error is trimmed out. What the trim 
 ## Attempt 1: larger fold and standing-current devices
 The fold's PMOS units went from 4/2 to 16/4 um and the standing-current sinks from 1/4 and 0.6/4 to 3/16 and 2.2/16 um, sized to keep the nominal currents (1.1 and 0.75 uA). In the operating-point check the folded copies' spread fell to 1.7 and 1.4 %, the geometric-mean loop's to 1.5 %, and the after-trim estimate to 2.9 %. The mismatch testbench then gave a mean of -4.9 % and a deviation of 3.6 % of reading after trim (8.6 % before), and the grid error at tt moved from 1.89 to 1.95 % FS. The mean is the nominal error at (10, 2, 5), which is -4.9 % of that 4 uA reading (-0.98 % FS), so the row is still missed on both counts.
 
-## Next
-Loop devices of 16/16 um against the squarer/divider's amplified offsets, with the follower compensation rescaled for their capacitance, and a cal-mode copy of Iw made from the same units as the pins' mirrors.
+## Trial: larger squarer/divider loop devices
+In the operating-point check (12 seeds, tt) squarer/divider loop devices of 16/16 um instead of 8/8 um cut the spread before trim only from 10.2 to 9.0 % (with the larger output mirror) and left the after-trim estimate at 2.36 %, so they were not kept.
 
 ## Attempt 2: larger W-mirror and output-mirror units
 The W mirror's units went from 2/4 to 4/8 um (its folded PMOS units from 16/4 to 32/8 um) and the output mirror's from 16/1 to 32/2 um, so every device that sets the calibration-mode gain has four times the area. The squarer/divider's standing current was retuned to about 0.9 uA, since the larger sum legs moved (10, 10, 5). The operating-point check put the after-trim estimate at 1.6 % and the folded copies at 0.8 and 0.5 %. The mismatch testbench gave a mean of -1.8 % and a deviation of 2.2 % of reading after trim (7.5 % before), and the grid error at tt stayed at 1.95 % FS. Three sigma after trim is 6.6 %, so the row is still missed.
 
 The bigger mirrors put about 10 pF of gate on IW, which only the late-IW recalibration case sees.
+
+## Whole run after attempt 2 and the 10/8 um loop devices
+The whole sign-off run gave a mean of +0.6 % and a three-sigma band of -6.0 to +7.3 % of reading after trim (sigma 2.2 %), and -23.2 to +23.0 % before trim. The next candidates are a calibration-mode Iw copy that shares the pins' mirror units, and less gain in the squarer/divider's own positive loop.
