@@ -244,8 +244,8 @@ class GeometricMean:
 
     def loop_error(self, ix, iy, izd, offsets=None):
         i_x, i_4, i_y, i_3, v = self.branches(ix, iy, izd, offsets)
-        if min(i_x, i_4, i_y, i_3) <= 0:
-            raise ModelError("a geometric-mean loop device carries no current")
+        if min(i_x, i_4, i_y, i_3) < 0:
+            raise ModelError("a geometric-mean loop device carries a negative current")
         vsd = (lambda a, b: None) if v is None else (lambda a, b: v[a] - v[b])
         return (loop_vsg(self.device, self.clm, i_x, vsd("gp", "gdx"), _offset(offsets, "gm_vt_x"))
                 - loop_vsg(self.device, self.clm, i_4, None, _offset(offsets, "gm_vt_4"))
@@ -304,8 +304,8 @@ class SquarerDivider:
 
     def loop_error(self, iw, iaz, my, offsets=None):
         i_x, i_4, i_y, i_3, v = self.branches(iw, iaz, my, offsets)
-        if min(i_x, i_4, i_y, i_3) <= 0:
-            raise ModelError("a squarer/divider loop device carries no current")
+        if min(i_x, i_4, i_y, i_3) < 0:
+            raise ModelError("a squarer/divider loop device carries a negative current")
         vsd = (lambda a, b: None) if v is None else (lambda a, b: v[a] - v[b])
         return (loop_vsg(self.device, self.clm, i_x, vsd("sp", "sdx"), _offset(offsets, "sd_vt_x"))
                 - loop_vsg(self.device, self.clm, i_4, None, _offset(offsets, "sd_vt_4"))
@@ -385,14 +385,18 @@ def unity(currents=(1e-7, 1e-4)):
     return Table(np.array(currents), np.ones(len(currents)))
 
 
+def doubling(currents=(1e-7, 1e-4)):
+    return Table(np.array(currents), np.full(len(currents), 2.0))
+
+
 # WHOLE CHAIN
 @dataclass
 class Chain:
     gm: GeometricMean
     sd: SquarerDivider
     trim: TrimTable = field(default_factory=ideal_trim)
-    output_gain: Table = field(default_factory=unity)       # IOUT over OUTH in normal mode
-    compare_gain: Table = field(default_factory=unity)      # C over OUTH in calibration
+    output_gain: Table = field(default_factory=doubling)    # IOUT over OUTH in normal mode, 1:2
+    compare_gain: Table = field(default_factory=doubling)   # C over OUTH in calibration
     calibration_x: Table = field(default_factory=unity)     # X core input over Iw in calibration
     calibration_y: Table = field(default_factory=unity)     # Y core input over Iw in calibration
     reference: Table = field(default_factory=lambda: Table(np.array([1e-7, 1e-4]), np.array([1 + STEP] * 2)))
@@ -406,25 +410,25 @@ class Chain:
         outh = self.outh(ix, iy, iw, code, offsets)
         return self.output_gain.at(outh) * outh * _leg(offsets, "output")
 
+    def compare_output(self, iw, code, offsets=None):
+        """Current into the comparator node in calibration, with X and Y fed from Iw."""
+        x = self.calibration_x.at(iw) * iw * _leg(offsets, "cal_x")
+        y = self.calibration_y.at(iw) * iw * _leg(offsets, "cal_y")
+        iz = self.gm.solve(x, y, offsets)
+        iaz = self.trim.gain(code, iz) * iz * _leg(offsets, "trim")
+        outh = self.sd.solve(iw, iaz, offsets)
+        return self.compare_gain.at(outh) * outh * _leg(offsets, "compare")
+
     def calibrate(self, iw=IW, offsets=None):
         """Largest code whose compare current does not exceed the comparator reference.
 
         The compare current rises with the code, so the search decides one bit at a time
         from the top, as the logic does, and ends at code 0 when no code is low enough."""
-        x = self.calibration_x.at(iw) * iw * _leg(offsets, "cal_x")
-        y = self.calibration_y.at(iw) * iw * _leg(offsets, "cal_y")
-        iz = self.gm.solve(x, y, offsets)
         target = self.reference.at(iw) * iw * _leg(offsets, "reference")
-
-        def below(code):
-            iaz = self.trim.gain(code, iz) * iz * _leg(offsets, "trim")
-            outh = self.sd.solve(iw, iaz, offsets)
-            return self.compare_gain.at(outh) * outh * _leg(offsets, "compare") <= target
-
         code = 0
         for bit in reversed(range(5)):
             trial = code | 1 << bit
-            if below(trial):
+            if self.compare_output(iw, trial, offsets) <= target:
                 code = trial
         return code
 

@@ -12,7 +12,7 @@ from putratio_model import (  # noqa: E402
     CODES, FULL_SCALE, GRID, IW, MID_CODE, Chain, DrainTable, GeometricMean, ModelError, NodeMap, SinkTable,
     SquarerDivider, Table, TrimTable, fit_device, fit_loop, save_chain, thermal_voltage, worst,
 )
-from variation import POINT, SAMPLES, Geometry, fit_current_noise, mismatch_spread, output_noise  # noqa: E402
+from variation import POINT, SAMPLES, Geometry, fit_current_noise, mismatch_parts, mismatch_spread, output_noise  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWEEP = [0.5e-6 + 0.25e-6 * k for k in range(59)]
@@ -549,6 +549,11 @@ def noise_deck(header, netlist):
     return text + printed("transistor_noise", "onoise_total / 1k") + ".endc\n.end\n"
 
 
+def reading(errors):
+    """Errors in % of 20 uA turned into % of the ideal output at each point."""
+    return {(ix, iy): value * FULL_SCALE / (ix * iy / IW) for (ix, iy), value in errors.items()}
+
+
 # MAIN
 def main():
     try:
@@ -586,7 +591,7 @@ def main():
         log = run_ngspice(folder, "calibration", calibration_deck(header, netlist, vdd))
         held = read_values(log, [f"held_{code}" for code in CODES])
         code = calibrated_code([held[f"held_{c}"] for c in CODES])
-        near = [c for c in (code - 1, code, code + 1) if c in CODES]
+        near = sorted({c for c in (code - 1, code, code + 1, MID_CODE) if c in CODES})
         log = run_ngspice(folder, "grid", grid_deck(header, netlist, vdd, near))
         transistor = {c: transistor_errors(log, c) for c in near}
 
@@ -596,10 +601,20 @@ def main():
         print(f"model_code = {model_code}")
         print(f"transistor_code = {code}")
         for c in near:
-            if c != code:
+            if c not in (code, MID_CODE):
                 print(f"transistor_grid_error_code{c}_fs_pct = {worst(transistor[c]):.4f}")
+        print(f"model_grid_error_before_fs_pct = {worst(chain.grid_errors(MID_CODE)):.4f}")
+        print(f"transistor_grid_error_before_fs_pct = {worst(transistor[MID_CODE]):.4f}")
         print(f"model_grid_error_fs_pct = {model_worst:.4f}")
         print(f"transistor_grid_error_fs_pct = {transistor_worst:.4f}")
+        print(f"model_grid_error_reading_pct = {worst(reading(model_errors)):.4f}")
+        print(f"transistor_grid_error_reading_pct = {worst(reading(transistor[code])):.4f}")
+        with open(os.path.join(folder, "grid.csv"), "w") as handle:
+            handle.write("ix_ua,iy_ua,model_before_fs_pct,transistor_before_fs_pct,model_after_fs_pct,transistor_after_fs_pct\n")
+            before = chain.grid_errors(MID_CODE)
+            for point in model_errors:
+                handle.write(f"{point[0] * 1e6:g},{point[1] * 1e6:g},{before[point]:.4f},{transistor[MID_CODE][point]:.4f},"
+                             f"{model_errors[point]:.4f},{transistor[code][point]:.4f}\n")
         print(f"pointwise_difference_fs_pct = {pointwise:.4f}")
         print(f"agreement_fs_pct = {abs(model_worst - transistor_worst):.4f}")
 
@@ -610,10 +625,16 @@ def main():
         print(f"model_mismatch_samples = {SAMPLES}")
         print(f"model_mismatch_before_mean_pct = {np.mean(before):.4f}")
         print(f"model_mismatch_before_sigma_pct = {np.std(before, ddof=1):.4f}")
+        print(f"model_mismatch_before_3sigma_pct = {abs(np.mean(before)) + 3 * np.std(before, ddof=1):.4f}")
         print(f"model_mismatch_after_mean_pct = {np.mean(after):.4f}")
         print(f"model_mismatch_after_sigma_pct = {np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_after_3sigma_pct = {abs(np.mean(after)) + 3 * np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_codes_at_rail = {int(np.sum((codes == 0) | (codes == 31)))}")
+        with open(os.path.join(folder, "mismatch_parts.csv"), "w") as handle:
+            handle.write("source,before_sigma_pct,after_sigma_pct\n")
+            parts = mismatch_parts(chain, geometries, coefficients)
+            for name, (share_before, share_after) in sorted(parts.items(), key=lambda item: -abs(item[1][1])):
+                handle.write(f"{name},{share_before:.4f},{share_after:.4f}\n")
 
         total, thermal, flicker, parts = output_noise(chain, geometries, transfers, capacitor_runs(folder, header, netlist))
         log = run_ngspice(folder, "noise", noise_deck(header, netlist))

@@ -49,8 +49,9 @@ class Geometry:
 def fit_current_noise(frequencies, density):
     """Thermal floor, flicker coefficient and exponent of a drain-current noise spectrum in A/sqrt(Hz)."""
     frequencies = np.asarray(frequencies, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    if power.size < 4 or np.any(power <= 0) or not np.all(np.isfinite(power)):
+    density = np.asarray(density, dtype=float)
+    power = density**2
+    if density.size < 4 or density.size != frequencies.size or np.any(density <= 0) or not np.all(np.isfinite(density)):
         raise ModelError("noise spectrum missing or not positive")
 
     def model(p):
@@ -214,6 +215,29 @@ def mismatch_spread(chain, geometries, coefficients, point=POINT, samples=SAMPLE
         after.append((chain.output(ix, iy, iw, code, measured) / ideal - 1) * 100)
         codes.append(code)
     return np.array(before), np.array(after), np.array(codes)
+
+
+def mismatch_parts(chain, geometries, coefficients, point=POINT, step=1e-4):
+    """Each source's share of the spread at a point in % of reading, one sigma, to first order.
+
+    Before trim it is the output's own change at code 16; after trim the calibration scales
+    the output by the inverse of its change at the calibration point, so that is taken off."""
+    ix, iy, iw = point
+    at_point = operating_point(chain, ix, iy, iw, MID_CODE)
+    x, y = chain.calibration_x.at(iw) * iw, chain.calibration_y.at(iw) * iw
+    at_calibration = operating_point(chain, x, y, iw, MID_CODE)
+    output = chain.output(ix, iy, iw, MID_CODE)
+    compare = chain.compare_output(iw, MID_CODE)
+    parts = {}
+    for source in sources():
+        if source.feeder:
+            continue
+        sigma = threshold_sigma(coefficients, geometries[source.geometry], source.units)
+        moved = chain.output(ix, iy, iw, MID_CODE, offsets_for([step], [source], geometries, at_point)) / output - 1
+        trimmed = chain.compare_output(iw, MID_CODE, offsets_for([step], [source], geometries, at_calibration)) / compare - 1
+        target = source.effects.get("reference", 0) * geometries[source.geometry].gm_over_i_at(unit_current(source, at_calibration)) * step
+        parts[source.name] = (moved / step * sigma * 100, (moved - trimmed + target) / step * sigma * 100)
+    return parts
 
 
 # NOISE
