@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/putratio.toml
 
-.PHONY: all typical test signoff crossings supply-split clean
+.PHONY: all typical test signoff crossings supply-split linearity plots clean
 
 all: rtl gmid layout
 
@@ -42,6 +42,24 @@ crossings: all
 SPLIT_CORNERS ?= tt ss_cold ff_hot
 supply-split:
 	$(PYTHON) benches/supply_split.py $(SPLIT_CORNERS)
+
+# MODEL LINEARITY
+# the model bench at each corner, then its error over Ix, Iy and Iw before and
+# after trim, in build/linearity/linearity.csv and summary.csv
+LINEARITY_CORNERS := tt ss_cold ff_hot
+linearity: all
+	@rm -rf build/linearity && mkdir -p build/linearity
+	@for corner in $(LINEARITY_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/linearity/$$corner || exit 1; \
+	done
+	$(PYTHON) model/linearity.py build/linearity
+
+# DATASHEET PLOTS
+# from build/signoff/putratio and build/linearity into doc/plots, e.g.
+# make plots RUN_NAME="signoff run 2026-12-24, commit 1a2b3c4"
+plots:
+	@test -n "$(RUN_NAME)" || { echo "plots: set RUN_NAME to the name of the sign-off run" >&2; exit 1; }
+	$(PYTHON) doc/plots.py --name "$(RUN_NAME)"
 
 # PROJECT TESTS
 test: all
