@@ -44,7 +44,7 @@ xlogic vdd 0 clk pg cmp iwok cal hold strobe t0 t1 t2 t3 t4 done rail cal_sar
 .control
 set num_threads=1
 save v(vdd) v(pg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) i(vout) i(vmx) i(vmy) i(vmw)
-tran 2n 11.2u 0 20n
+tran 2n 14u 0 20n
 let iout = i(vout)
 let ix = i(vmx)
 let iy = i(vmy)

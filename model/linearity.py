@@ -17,9 +17,12 @@ IW_UA = [5.0, 6.25, 7.5, 8.75, 10.0]
 CORNER_ORDER = ["tt", "ss_cold", "ff_hot"]
 PROCESSES = 3
 
+READING_FLOOR_UA = 2.0  # 10 % of full scale; below it the output diode can cut off
+
 COLUMNS = ["corner", "iw_ua", "ix_ua", "iy_ua", "code", "before_fs_pct", "after_fs_pct", "before_reading_pct", "after_reading_pct"]
 ERRORS = COLUMNS[5:]
-SUMMARY_COLUMNS = ["corner", "iw_ua", "code", *(f"worst_{name}" for name in ERRORS)]
+SUMMARY_COLUMNS = ["corner", "iw_ua", "code", *(f"worst_{name}" for name in ERRORS),
+                   "worst_before_reading_above_floor_pct", "worst_after_reading_above_floor_pct", "largest_cut_off_ua"]
 
 
 class LinearityError(Exception):
@@ -64,6 +67,12 @@ def summarize(rows):
         entry = {"corner": corner, "iw_ua": iw_ua, "code": codes.pop()}
         for name in ERRORS:
             entry[f"worst_{name}"] = max(abs(row[name]) for row in group)
+        above = [row for row in group if row["ix_ua"] * row["iy_ua"] / iw_ua >= READING_FLOOR_UA]
+        for name in ("before_reading_pct", "after_reading_pct"):
+            entry[f"worst_{name[:-4]}_above_floor_pct"] = max((abs(row[name]) for row in above), default=0.0)
+        # an output of exactly zero reads -100 % of reading
+        cut = [row["ix_ua"] * row["iy_ua"] / iw_ua for row in group if row["after_reading_pct"] <= -100 + 1e-9]
+        entry["largest_cut_off_ua"] = max(cut, default=0.0)
         summary.append(entry)
     return summary
 
@@ -104,7 +113,8 @@ def write_csv(path, columns, rows):
 
 
 def table(summary):
-    header = ["corner", "Iw uA", "code", "before % FS", "after % FS", "before % rdg", "after % rdg"]
+    header = ["corner", "Iw uA", "code", "before % FS", "after % FS", "before % rdg", "after % rdg",
+              f"before % rdg >= {READING_FLOOR_UA:g} uA", f"after % rdg >= {READING_FLOOR_UA:g} uA", "cut off to uA"]
     lines = [header, *[[entry["corner"], f"{entry['iw_ua']:g}", str(entry["code"]),
                         *(f"{entry[name]:.3f}" for name in SUMMARY_COLUMNS[3:])] for entry in summary]]
     widths = [max(len(line[index]) for line in lines) for index in range(len(header))]

@@ -122,7 +122,19 @@ def test_sweep_on_stub_chain():
     summary = linearity.summarize(rows)
     assert summary == [pytest.approx({"corner": "tt", "iw_ua": 5.0, "code": 21, "worst_before_fs_pct": 2.0,
                                       "worst_after_fs_pct": 0.0, "worst_before_reading_pct": 2.0,
-                                      "worst_after_reading_pct": 0.0}, abs=1e-9)]
+                                      "worst_after_reading_pct": 0.0, "worst_before_reading_above_floor_pct": 2.0,
+                                      "worst_after_reading_above_floor_pct": 0.0, "largest_cut_off_ua": 0.0}, abs=1e-9)]
+
+
+def test_reading_floor_and_cut_off_in_both_orders():
+    rows = [{"corner": "tt", "iw_ua": 5.0, "ix_ua": ix, "iy_ua": iy, "code": 3, "before_fs_pct": 0.0, "after_fs_pct": 0.0,
+             "before_reading_pct": before, "after_reading_pct": after}
+            for ix, iy, before, after in [(1.0, 1.0, 50.0, -100.0), (10.0, 2.0, -4.0, 3.0), (2.0, 10.0, 1.0, -5.0), (1.0, 2.0, 0.0, -100.0)]]
+    entry = linearity.summarize(rows)[0]
+    assert entry["worst_after_reading_pct"] == pytest.approx(100.0)
+    assert entry["worst_before_reading_above_floor_pct"] == pytest.approx(4.0)
+    assert entry["worst_after_reading_above_floor_pct"] == pytest.approx(5.0)
+    assert entry["largest_cut_off_ua"] == pytest.approx(0.4)
 
 
 def model_folder(tmp_path, text="{}"):
