@@ -303,6 +303,20 @@ def kit_mismatch(header):
 
 
 # CORE BLOCK RUNS
+def load_lines():
+    return """* IZ AND OUTH ON THEIR OWN LOADS
+* The trim DAC at code 16 and the output mirror hold IZ and OUTH at every
+* corner and current, and the zero-volt sources read what the core sinks.
+vz iz izd 0
+xdac vdd 0 izd dac_out 0 0 0 0 vdd trim_dac
+vdac dac_out 0 {vdd/2}
+voh oh ohd 0
+xout vdd 0 vcp 0 ohd out_pin out_cmp mirror_out
+vpin out_pin 0 0.9
+vcmp out_cmp 0 {vdd/2}
+"""
+
+
 def core_lines(ac=""):
     def small_signal(name):
         return " ac 1" if name == ac else ""
@@ -314,17 +328,7 @@ isy 0 yin dc 5u
 isw 0 win dc {IW:g}
 iaz 0 az dc 5u{small_signal("iaz")}
 
-* IZ AND OUTH ON THEIR OWN LOADS
-* The trim DAC at code 16 and the output mirror hold IZ and OUTH at every
-* corner and current, and the zero-volt sources read what the core sinks.
-vz iz izd 0
-xdac vdd 0 izd dac_out 0 0 0 0 vdd trim_dac
-vdac dac_out 0 {{vdd/2}}
-voh oh ohd 0
-xout vdd 0 vcp 0 ohd out_pin out_cmp mirror_out
-vpin out_pin 0 0.9
-vcmp out_cmp 0 {{vdd/2}}
-
+{load_lines()}
 * REPLICA AND REFERENCE LEGS
 * they leave the core and feed nothing back, so mid-rail keeps their cascodes
 * in saturation at every corner
@@ -430,18 +434,12 @@ vcx mainx xin 0
 vcy mainy yin 0
 vc c vmid 0
 
-* CORE, IZ AND OUTH ON THEIR OWN LOADS
+* CORE
 xcore vdd 0 vb vbs vcn nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
 isw 0 win dc {IW:g}
 iaz 0 az dc 5u
-vz iz izd 0
-xdac vdd 0 izd dac_out 0 0 0 0 vdd trim_dac
-vdac dac_out 0 {{vdd/2}}
-voh oh ohd 0
-xout vdd 0 vcp 0 ohd out_pin out_cmp mirror_out
-vpin out_pin 0 0.9
-vcmp out_cmp 0 {{vdd/2}}
 
+{load_lines()}
 .control
 set num_threads=1
 """

@@ -20,14 +20,14 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, SIGNOFF OPEN). The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 67,005 um² and 5.1 pF of wiring.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 99b1188, SIGNOFF OPEN). `doc/datasheet.md` gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 67,005 um² and 5.1 pF of wiring.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.94 | 2.14 | 2.05 | met |
 | calibrated trim code | | 12 | 17 | 7 | |
 | calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
-| error at (10, 2, 5) after trim, mean ± 3σ (% of reading) | 3σ band within ±3 | -3.28 to +9.27 | | | pending |
+| error at (10, 2, 5) after trim, mean ± 3σ (% of reading) | 3σ band within ±3 | -5.90 to +6.95 | | | pending |
 | error at (10, 2, 5) before trim, mean ± 3σ (% of reading) | printed | -24.5 to +27.6 | | | |
 | output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 2.72 | 2.71 | 2.35 | pending |
 | worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 3.03 | 3.16 | 2.74 | pending |
@@ -39,7 +39,10 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24,
 | trim down / up (% of Iz) | ≥ 5 | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | met |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | met |
 | output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 13.9 | 13.6 | 14.0 | |
-| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.19 | 0.83 | 0.09 | pending |
+| output noise at (10, 2, 5), model estimate (nA rms) | printed | 13.8 | 13.6 | 13.9 | |
+| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.09 | 0.01 | 0.16 | met |
+| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.79 | 2.13 | 2.22 | met |
+| model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 6.10 | 10.0 | 9.05 | |
 | supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 210 | 55 | 295 | met |
 | comparator decisions at ±¼ LSB | 2 of 2 | 2 | 2 | 2 | met |
 | trim code spread over three calibrations | 0 | 0 | 0 | 0 | met |
@@ -47,7 +50,7 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24,
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
 | core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.37 | 11.0 | 6.31 | met |
 
-The supply margin, supply rejection, comparator, recalibration and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met and every part not built, with its reason. The layout is in `doc/core_layout.png`.
+The supply margin, supply rejection, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met and every part not built, with its reason. The layout is in `doc/core_layout.png`.
 
 ## Commands
 
@@ -55,7 +58,7 @@ The main job runs the whole chain with the logic at typical (power-up, calibrati
 
     make typical
 
-The project's tests (the measurement scripts, the gm/ID table arithmetic, the DAC figures, the model, the logic co-simulation and the flow report):
+The project's tests (the measurement scripts, the gm/ID table arithmetic, the DAC figures, the model and its linearity sweep, the plot parsers, the logic co-simulation and the flow report):
 
     make test
 
@@ -63,11 +66,13 @@ The project's tests (the measurement scripts, the gm/ID table arithmetic, the DA
 
 `make layout` draws the core from `cells/core.spice` into `build/layout/core.gds`, and `make all` includes it. `signoff run signoff/core.toml` checks its DRC, LVS and extraction and runs its own DC testbench, and `make layout-picture` redraws `doc/core_layout.png`. The layout needs Magic and the klayout Python module.
 
+`make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. Neither is part of CI.
+
 `make crossings` runs each block's shortest testbench and the loop testbenches at the four crossing corners of `tools/crossings.toml`, outside CI, and collects signoff's own lines in `build/crossings/summary.txt`.
 
 ## Tools
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys and OpenROAD with the sky130hd platform, and the sky130A kit under `$PDK_ROOT`. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision is not signed off: rows stay open in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys and OpenROAD with the sky130hd platform, the sky130A kit under `$PDK_ROOT`, and Python with numpy, scipy, matplotlib, pytest and the klayout module (`.ci/run` installs the Python packages with pip). `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision is not signed off: rows stay open in `signoff/pending`.
 
 ## Deviation from the specification
 
@@ -82,9 +87,9 @@ The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than 
 | `cells/` | one SPICE subcircuit per block, the top `putratio.spice`, the logic's co-simulation wrapper `cal_sar.spice` |
 | `benches/` | one ngspice deck per figure and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the calibration logic, its testbench, its OpenROAD flow |
-| `model/` | the Python model of the grid error and its command bench |
+| `model/` | the Python model of error, mismatch and noise, its command bench and the linearity sweep |
 | `tools/` | the gm/ID table generator, the corner-crossing runs and their configuration |
 | `layout/` | the core's layout script and its picture script |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and `pending` |
-| `doc/` | review table, DAC design, gm/ID summary, design notes |
+| `doc/` | datasheet and its plots (`plots.py`), review table, DAC design, gm/ID summary, design notes |
 | `tests/` | unit tests, test cases and planted faults |

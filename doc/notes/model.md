@@ -16,7 +16,7 @@ Each device group of the IP (a loop device, a diode group, a copy, a sink, the W
 For each size the bench runs `.noise` on a diode-connected device at three currents and fits the drain-current noise to S = A + B/f^γ (thermal and flicker). A source's noise is referred to IOUT at (10, 2, 5), code 16, through the same sensitivity that the mismatch part uses, as a gate-voltage noise S/gm² over its number of units. Sources ahead of the squarer/divider see that loop's measured response from AZ to OUTH, and the output mirror is flat. A feeder's drain noise enters its loop's diode or M3 branch, held back by its follower as jf/(jf + gm/2πC), with C the capacitor on the feeder gate measured in its own run. The output noise is integrated from 10 Hz to 1 MHz, as in the `noise` testbench. The clocked comparator is outside the estimate, and so are the bias block and the calibration-only legs.
 
 ## Results
-Run `signoff run signoff/putratio.toml` of 2026-12-24 (commit in `doc/datasheet.md`), core extracted, other blocks schematic.
+Whole run `signoff run signoff/putratio.toml` of 2026-12-24 at commit 99b1188, core extracted, other blocks schematic. The transistor mismatch figures are from the same run.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -31,7 +31,7 @@ Run `signoff run signoff/putratio.toml` of 2026-12-24 (commit in `doc/datasheet.
 | mismatch after trim, mean and σ (% of reading) | 0.22, 1.96 | 3.63, 2.13 | −2.53, 2.17 |
 | noise, model / .noise (nA rms) | 13.8 / 13.9 | 13.6 / 13.6 | 13.9 / 14.0 |
 
-The transistor mismatch testbench at tt (30 samples) gives σ 8.7 % before and 2.09 % after trim, against the model's 8.36 and 1.96 %. The largest first-order shares after trim at tt are the X quarter legs into the sums (0.52 % each), the W replica legs and the folded calibration copies (0.43 to 0.46 % each) and the comparator reference (0.33 %), so the after-trim spread comes from what differs between the calibration point and (10, 2, 5).
+The transistor mismatch testbench at tt (30 samples) gives σ 8.68 % before and 2.14 % after trim, against the model's 8.36 and 1.96 %, and a mean after trim of +0.52 % against the model's 0.22 %. The comparison first showed the testbench reading its after-trim window before the output had settled (`mismatch_settling.md`). The largest first-order shares after trim at tt are the X quarter legs into the sums (0.52 % each), the W replica legs and the folded calibration copies (0.31 to 0.46 % each) and the comparator reference (0.33 %), so the after-trim spread comes from what differs between the calibration point and (10, 2, 5).
 
 ## Attempts on the agreement
 - Attempt 1, the loop fit of the previous revision (standing current, gain and offset per loop, hand-written Levenberg-Marquardt, ideal mirrors outside the core): 0.19, 0.83 and 0.09 % FS at tt, ss_cold and ff_hot on the extracted core. At ss_cold the model calibrated one code below the transistors.
@@ -41,7 +41,7 @@ The transistor mismatch testbench at tt (30 samples) gives σ 8.7 % before and 2
 The agreement is met at every corner. The fitted θ is negative at every corner and θ₂ positive, so the polynomial takes up the shape of the interpolation through moderate inversion rather than standing for mobility alone. `scipy.optimize.least_squares` gives the same fit as the earlier hand-written Levenberg-Marquardt on the four-parameter law (0.199, 0.183 and 0.232 mV rms on the same sweeps), so it replaced it.
 
 ## Noise estimate
-A first estimate shaped every source ahead of the squarer/divider by the geometric-mean block's response from XIN to IZ as well. That response peaks by 1.4 at 300 kHz and 2.6 at 1 MHz through the quarter legs that carry the input straight into the sums, which the loop's own devices do not share, and the estimate read 16.7 nA at tt against 13.9 nA from `.noise`, with every geometric-mean source about 1.5 times its `.noise` share. A feeder taken as entering its loop above the loop's own bandwidth read 5.8 nA against 0.6 nA. With the geometric-mean loop flat and the follower's loop gain on the feeders, the estimate is within 1 % of `.noise` at every corner, and source by source within about 25 % of the device contributions that `.noise` reports at tt.
+A first estimate shaped every source ahead of the squarer/divider by the geometric-mean block's response from XIN to IZ as well. That response peaks by 1.4 at 300 kHz and 2.6 at 1 MHz through the quarter legs that carry the input straight into the sums, which the loop's own devices do not share, and the estimate read 16.7 nA at tt against 13.9 nA from `.noise`, with every geometric-mean source about 1.5 times its `.noise` share. A feeder taken as entering its loop above the loop's own bandwidth read 5.8 nA against 0.6 nA. With the geometric-mean loop flat and the follower's loop gain on the feeders, the estimate is within 1 % of `.noise` at every corner. Source by source at tt it lies within 12 % of the device contributions that `.noise` reports, except the X input diode units (0.97 against 1.29 nA), the half-scale output copy (2.28 against 2.60 nA) and the geometric-mean feeders (0.53 and 0.26 nA against 0.79 and 0.22 nA).
 
 ## Model fault
 `tests/faults/half_scale_unit.patch` draws the half-scale Iw copy to the squarer/divider's X follower with five units instead of four, and the layout is rebuilt from the patched netlist. The model sees the slip only through its block runs, as a larger fitted squarer/divider offset, and its grid error after calibration fails the project row `model_grid_error` (the static-error limit held on the model).
