@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -241,12 +242,30 @@ def ix_step(run, folder, name):
     save(fig, folder, "ix_step.png", name, EXTRACTED)
 
 
+def drawn_core(picture, folder, name):
+    if not os.path.isfile(picture):
+        raise PlotError(f"no layout picture {picture}; run make layout-picture")
+    image = plt.imread(picture)
+    fig = plt.figure(figsize=(6, 6.8), dpi=DPI)
+    axis = fig.add_axes((0, 0.04, 1, 0.92))
+    axis.imshow(image)
+    axis.set_axis_off()
+    fig.suptitle("Drawn core from layout/core.py", fontsize=9)
+    path = os.path.join(folder, "drawn_core.png")
+    save(fig, folder, "drawn_core.png", name, "core layout of the same revision, checked by signoff/core.toml")
+
+    # a layout is mostly flat colour, so a 64-colour palette keeps the file small
+    with Image.open(path) as drawn:
+        drawn.convert("RGB").quantize(64).save(path, optimize=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The datasheet's plots from a sign-off run and the model sweep.")
     parser.add_argument("--run", default="build/signoff/putratio")
     parser.add_argument("--linearity", default="build/linearity")
     parser.add_argument("--name", required=True)
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    parser.add_argument("--layout", default=os.path.join(ROOT, "doc", "core_layout.png"))
     args = parser.parse_args(argv)
     if not args.name.strip():
         parser.error("--name must not be empty")
@@ -258,6 +277,7 @@ def main(argv=None):
         error_vs_iw(summary, args.out, args.name)
         supply_rejection(args.run, args.out, args.name)
         ix_step(args.run, args.out, args.name)
+        drawn_core(args.layout, args.out, args.name)
     except (PlotError, MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

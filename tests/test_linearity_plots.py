@@ -177,3 +177,8 @@ def test_non_finite_output_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(linearity, "load_chain", lambda path: (Broken(), {"corner": "tt", "code": 21}))
     assert linearity.main([model_folder(tmp_path)]) == 1
     assert "not finite" in capsys.readouterr().err
+
+
+def test_missing_layout_picture_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.drawn_core(str(tmp_path / "core_layout.png"), str(tmp_path), "run")

@@ -142,4 +142,4 @@ The largest model sources at tt are the squarer/divider's output diode units, th
 
 The core (both loops, their feeders and compensation, the standing-current sinks, every mirror unit and sum leg, the Iw replica legs and the Iz and output generators) is drawn by `layout/core.py` in 67,005 um². `signoff run signoff/core.toml` finds zero DRC errors in KLayout and Magic and an LVS match.
 
-![Drawn core](core_layout.png)
+![Drawn core](plots/drawn_core.png)
