@@ -62,10 +62,6 @@ class Device:
         f = (b + np.sqrt(b**2 + 4 * a * current)) / (2 * a)
         return self.vt + slope * (f + np.log(-np.expm1(-f)))
 
-    def transconductance(self, current):
-        step = 1e-3 * current
-        return 2 * step / float(self.vsg(current + step) - self.vsg(current - step))
-
 
 @dataclass
 class SquareLaw:
@@ -80,9 +76,6 @@ class SquareLaw:
 
     def vsg(self, current):
         return self.vt + np.sqrt(2 * np.asarray(current, dtype=float) / self.beta)
-
-    def transconductance(self, current):
-        return math.sqrt(2 * self.beta * current)
 
 
 def fit_device(current, vsg, ut):

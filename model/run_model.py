@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -601,7 +600,8 @@ def main():
         for c in near:
             if c not in (code, MID_CODE):
                 print(f"transistor_grid_error_code{c}_fs_pct = {worst(transistor[c]):.4f}")
-        print(f"model_grid_error_before_fs_pct = {worst(chain.grid_errors(MID_CODE)):.4f}")
+        model_before = chain.grid_errors(MID_CODE)
+        print(f"model_grid_error_before_fs_pct = {worst(model_before):.4f}")
         print(f"transistor_grid_error_before_fs_pct = {worst(transistor[MID_CODE]):.4f}")
         print(f"model_grid_error_fs_pct = {model_worst:.4f}")
         print(f"transistor_grid_error_fs_pct = {transistor_worst:.4f}")
@@ -609,9 +609,8 @@ def main():
         print(f"transistor_grid_error_reading_pct = {worst(reading(transistor[code])):.4f}")
         with open(os.path.join(folder, "grid.csv"), "w") as handle:
             handle.write("ix_ua,iy_ua,model_before_fs_pct,transistor_before_fs_pct,model_after_fs_pct,transistor_after_fs_pct\n")
-            before = chain.grid_errors(MID_CODE)
             for point in model_errors:
-                handle.write(f"{point[0] * 1e6:g},{point[1] * 1e6:g},{before[point]:.4f},{transistor[MID_CODE][point]:.4f},"
+                handle.write(f"{point[0] * 1e6:g},{point[1] * 1e6:g},{model_before[point]:.4f},{transistor[MID_CODE][point]:.4f},"
                              f"{model_errors[point]:.4f},{transistor[code][point]:.4f}\n")
         print(f"pointwise_difference_fs_pct = {pointwise:.4f}")
         print(f"agreement_fs_pct = {abs(model_worst - transistor_worst):.4f}")

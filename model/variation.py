@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from putratio_model import IW, MID_CODE, ModelError
+from putratio_model import MID_CODE, ModelError
 
 POINT = (10e-6, 2e-6, 5e-6)
 BAND = (10.0, 1e6)
@@ -99,7 +99,8 @@ class Source:
     name: str
     geometry: str
     units: int
-    current: str            # operating-point entry, divided by units for one unit's current
+    current: str            # operating-point entry
+    share: float            # one unit's current over that entry
     effects: dict
     stage: str              # gm, sd, feeder_gm, feeder_sd, out or none (calibration only): what shapes its noise
     volts: bool = False     # loop device: the offset is its threshold itself
@@ -108,79 +109,69 @@ class Source:
 
 def sources():
     # GEOMETRIC-MEAN LOOP
-    items = [Source(f"gm_loop_{d}", "loop", 1, f"gm_{d}", {f"gm_vt_{d}": 1}, "gm", volts=True) for d in ("x", "4", "y", "3")]
+    items = [Source(f"gm_loop_{d}", "loop", 1, f"gm_{d}", 1, {f"gm_vt_{d}": 1}, "gm", volts=True) for d in ("x", "4", "y", "3")]
     for side in ("x", "y"):
         items += [
-            Source(f"gm_{side}_diode", "unit", 4, f"i{side}", {f"gm_{side}_in": 1, f"gm_q{side}_g": 1, f"gm_q{side}_3": 1}, "gm"),
-            Source(f"gm_{side}_copy", "unit", 4, f"i{side}", {f"gm_{side}_in": -1}, "gm"),
-            Source(f"gm_{side}_quarter_g", "unit", 1, f"i{side}", {f"gm_q{side}_g": -1}, "gm"),
-            Source(f"gm_{side}_quarter_3", "unit", 1, f"i{side}", {f"gm_q{side}_3": -1}, "gm"),
+            Source(f"gm_{side}_diode", "unit", 4, f"i{side}", 1 / 4, {f"gm_{side}_in": 1, f"gm_q{side}_g": 1, f"gm_q{side}_3": 1}, "gm"),
+            Source(f"gm_{side}_copy", "unit", 4, f"i{side}", 1 / 4, {f"gm_{side}_in": -1}, "gm"),
+            Source(f"gm_{side}_quarter_g", "unit", 1, f"i{side}", 1 / 4, {f"gm_q{side}_g": -1}, "gm"),
+            Source(f"gm_{side}_quarter_3", "unit", 1, f"i{side}", 1 / 4, {f"gm_q{side}_3": -1}, "gm"),
         ]
-    # the unit current of a quarter leg is the input over four; see unit_current()
-    items += [Source(f"gm_sink_{node}", "gm_sink", 1, "standing_gm", {f"gm_sink_{node}": -1}, "gm") for node in ("x", "y", "g", "3")]
+    items += [Source(f"gm_sink_{node}", "gm_sink", 1, "standing_gm", 1, {f"gm_sink_{node}": -1}, "gm") for node in ("x", "y", "g", "3")]
     items += [
-        Source("gm_z_diode", "generator", 1, "izd", {"gm_z_g": 1, "gm_z_out": 1}, "gm"),
-        Source("gm_z_copy_g", "generator", 1, "izd", {"gm_z_g": -1}, "gm"),
-        Source("gm_z_copy_out", "generator", 2, "iz", {"gm_z_out": -1}, "gm"),
+        Source("gm_z_diode", "generator", 1, "izd", 1, {"gm_z_g": 1, "gm_z_out": 1}, "gm"),
+        Source("gm_z_copy_g", "generator", 1, "izd", 1, {"gm_z_g": -1}, "gm"),
+        Source("gm_z_copy_out", "generator", 2, "izd", 1, {"gm_z_out": -1}, "gm"),
     ]
 
     # SQUARER/DIVIDER LOOP
-    items += [Source(f"sd_loop_{d}", "loop", 1, f"sd_{d}", {f"sd_vt_{d}": 1}, "sd", volts=True) for d in ("x", "4", "y", "3")]
+    items += [Source(f"sd_loop_{d}", "loop", 1, f"sd_{d}", 1, {f"sd_vt_{d}": 1}, "sd", volts=True) for d in ("x", "4", "y", "3")]
     items += [
-        Source("sd_az_diode", "unit", 4, "iaz", {"sd_az_g": 1, "sd_az_3": 1}, "sd"),
-        Source("sd_az_g", "unit", 1, "iaz", {"sd_az_g": -1}, "sd"),
-        Source("sd_az_3", "unit", 1, "iaz", {"sd_az_3": -1}, "sd"),
-        Source("sd_out_diode", "unit", 4, "my", {"sd_out_g": 1, "sd_out_3": 1, "sd_out_half": 1}, "sd"),
-        Source("sd_out_g", "unit", 1, "my", {"sd_out_g": -1}, "sd"),
-        Source("sd_out_3", "unit", 1, "my", {"sd_out_3": -1}, "sd"),
-        Source("sd_out_half", "unit", 4, "my", {"sd_out_half": -1}, "sd"),
+        Source("sd_az_diode", "unit", 4, "iaz", 1 / 4, {"sd_az_g": 1, "sd_az_3": 1}, "sd"),
+        Source("sd_az_g", "unit", 1, "iaz", 1 / 4, {"sd_az_g": -1}, "sd"),
+        Source("sd_az_3", "unit", 1, "iaz", 1 / 4, {"sd_az_3": -1}, "sd"),
+        Source("sd_out_diode", "unit", 4, "my", 1 / 4, {"sd_out_g": 1, "sd_out_3": 1, "sd_out_half": 1}, "sd"),
+        Source("sd_out_g", "unit", 1, "my", 1 / 4, {"sd_out_g": -1}, "sd"),
+        Source("sd_out_3", "unit", 1, "my", 1 / 4, {"sd_out_3": -1}, "sd"),
+        Source("sd_out_half", "unit", 4, "my", 1 / 4, {"sd_out_half": -1}, "sd"),
     ]
-    items += [Source(f"sd_sink_{node}", "sd_sink", 1, "standing_sd", {f"sd_sink_{node}": -1}, "sd") for node in ("x", "y", "g", "3")]
+    items += [Source(f"sd_sink_{node}", "sd_sink", 1, "standing_sd", 1, {f"sd_sink_{node}": -1}, "sd") for node in ("x", "y", "g", "3")]
 
     # W MIRROR, REPLICA AND REFERENCE LEGS
     items += [
-        Source("w_diode", "w_unit", 8, "iw", {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
-        Source("w_half", "w_unit", 4, "iw", {"sd_w_half": -1}, "sd"),
-        Source("w_sum_g", "w_unit", 1, "iw", {"sd_w_g": -1}, "sd"),
-        Source("w_sum_3", "w_unit", 1, "iw", {"sd_w_3": -1}, "sd"),
-        Source("w_reference", "w_unit", 8, "iw", {"reference": -1}, "none"),
-        Source("w_replica_x", "w_unit", 4, "iw", {"cal_x": -1}, "none"),
-        Source("w_replica_y", "w_unit", 4, "iw", {"cal_y": -1}, "none"),
-        Source("cal_x_diode", "cal_copy", 1, "iw", {"cal_x": 1}, "none"),
-        Source("cal_x_copy", "cal_copy", 2, "iw", {"cal_x": -1}, "none"),
-        Source("cal_y_diode", "cal_copy", 1, "iw", {"cal_y": 1}, "none"),
-        Source("cal_y_copy", "cal_copy", 2, "iw", {"cal_y": -1}, "none"),
+        Source("w_diode", "w_unit", 8, "iw", 1 / 8, {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
+        Source("w_half", "w_unit", 4, "iw", 1 / 8, {"sd_w_half": -1}, "sd"),
+        Source("w_sum_g", "w_unit", 1, "iw", 1 / 8, {"sd_w_g": -1}, "sd"),
+        Source("w_sum_3", "w_unit", 1, "iw", 1 / 8, {"sd_w_3": -1}, "sd"),
+        Source("w_reference", "w_unit", 8, "iw", 1 / 8, {"reference": -1}, "none"),
+        Source("w_replica_x", "w_unit", 4, "iw", 1 / 8, {"cal_x": -1}, "none"),
+        Source("w_replica_y", "w_unit", 4, "iw", 1 / 8, {"cal_y": -1}, "none"),
+        Source("cal_x_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_x": 1}, "none"),
+        Source("cal_x_copy", "cal_copy", 2, "iw", 1 / 2, {"cal_x": -1}, "none"),
+        Source("cal_y_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_y": 1}, "none"),
+        Source("cal_y_copy", "cal_copy", 2, "iw", 1 / 2, {"cal_y": -1}, "none"),
     ]
 
     # TRIM DAC AND OUTPUT MIRROR
     items += [
-        Source("trim_diode", "dac_unit", 24, "iz", {"trim": 1}, "sd"),
-        Source("trim_main", "dac_unit", 22, "iz", {"trim": -1}, "sd"),
-        Source("out_diode", "out_unit", 1, "outh", {"output": 1, "compare": 1}, "out"),
-        Source("out_copy", "out_unit", 2, "outh", {"output": -1, "compare": -1}, "out"),
+        Source("trim_diode", "dac_unit", 24, "iz", 1 / 24, {"trim": 1}, "sd"),
+        Source("trim_main", "dac_unit", 22, "iz", 1 / 24, {"trim": -1}, "sd"),
+        Source("out_diode", "out_unit", 1, "outh", 1, {"output": 1, "compare": 1}, "out"),
+        Source("out_copy", "out_unit", 2, "outh", 1, {"output": -1, "compare": -1}, "out"),
     ]
 
     # FEEDERS, NOISE ONLY
     items += [
-        Source("gm_feeder_p", "feeder_gm", 1, "gm_feed_p", {"gm_add_4": 1}, "feeder_gm", feeder=True),
-        Source("gm_feeder_q", "feeder_gm", 1, "gm_feed_q", {"gm_add_3": 1}, "feeder_gm", feeder=True),
-        Source("sd_feeder_p", "feeder_sd", 1, "sd_feed_p", {"sd_add_4": 1}, "feeder_sd", feeder=True),
-        Source("sd_feeder_q", "feeder_sd", 1, "sd_feed_q", {"sd_add_3": 1}, "feeder_sd", feeder=True),
+        Source("gm_feeder_p", "feeder_gm", 1, "gm_feed_p", 1, {"gm_add_4": 1}, "feeder_gm", feeder=True),
+        Source("gm_feeder_q", "feeder_gm", 1, "gm_feed_q", 1, {"gm_add_3": 1}, "feeder_gm", feeder=True),
+        Source("sd_feeder_p", "feeder_sd", 1, "sd_feed_p", 1, {"sd_add_4": 1}, "feeder_sd", feeder=True),
+        Source("sd_feeder_q", "feeder_sd", 1, "sd_feed_q", 1, {"sd_add_3": 1}, "feeder_sd", feeder=True),
     ]
     return items
 
 
-# one unit's current for each operating-point entry, in units of that entry
-UNIT_SHARE = {"ix": 0.25, "iy": 0.25, "iw": 0.125, "iaz": 0.25, "my": 0.25, "iz": 1 / 24}
-
-
 def unit_current(source, point):
-    share = UNIT_SHARE.get(source.current, 1.0)
-    if source.geometry == "cal_copy":
-        share = 0.5  # a replica leg and each folded copy carry Iw/2
-    elif source.current == "iz" and source.geometry == "generator":
-        share = 0.5
-    return point[source.current] * share
+    return point[source.current] * source.share
 
 
 def offsets_for(draw, items, geometries, point):
@@ -287,7 +278,7 @@ def output_noise(chain, geometries, transfers, capacitors, point=POINT, code=MID
             continue
         geometry = geometries[source.geometry]
         if source.feeder:
-            current = operating[source.current]
+            current = unit_current(source, operating)
             thermal, flicker = geometry.current_noise(current, frequencies)
             crossover = geometry.gm_over_i_at(current) * current / (2 * math.pi * capacitors[source.name])
             follower = np.abs(1j * frequencies / (1j * frequencies + crossover)) ** 2
