@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Status is as of the whole sign-off run named in the README.
+The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. Status is as of the whole sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan was reviewed before design work by working concrete cases through it. T
      - minor
      - Same cure as T1; the headroom testbench shows 55 mV at ss_cold on the extracted core
      - ``headroom``
+   * - M1
+     - The mismatch testbench reads its after-trim window 0.75 to 1.15 us after calibration ends, while the output at (10, 2, 5) is still settling from the calibration copies to the pins; the 30 samples averaged +2.99 % of reading against +0.45 % settled
+     - serious
+     - The transient runs to 14 us, so the window starts 3.5 us after calibration; the band is now -5.90 to +6.95 % of reading, against -5.66 to +6.10 % from the model's 300 draws (``mismatch_settling.md``)
+     - ``mismatch`` rows, ``model_mismatch_after_trim``
