@@ -9,9 +9,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 
 * INPUT CURRENTS
 * column-source model: ideal source in parallel with 1 GOhm and 1 pF, 10 ns
-* edges; the series 0 V sources measure what really enters each pin
-ix 0 nx pwl(0u 10u 15u 10u 15.01u 1u 18u 1u 18.01u 1u 21u 1u 21.01u 1u 24u 1u 24.01u 1u 27u 1u 27.01u 2u 30u 2u 30.01u 2u 33u 2u 33.01u 2u 36u 2u 36.01u 2u 39u 2u 39.01u 5u 42u 5u 42.01u 5u 45u 5u 45.01u 5u 48u 5u 48.01u 5u 51u 5u 51.01u 10u 54u 10u 54.01u 10u 57u 10u 57.01u 10u 60u 10u 60.01u 10u)
-iy 0 ny pwl(0u 10u 15u 10u 15.01u 1u 18u 1u 18.01u 2u 21u 2u 21.01u 5u 24u 5u 24.01u 10u 27u 10u 27.01u 1u 30u 1u 30.01u 2u 33u 2u 33.01u 5u 36u 5u 36.01u 10u 39u 10u 39.01u 1u 42u 1u 42.01u 2u 45u 2u 45.01u 5u 48u 5u 48.01u 10u 51u 10u 51.01u 1u 54u 1u 54.01u 2u 57u 2u 57.01u 5u 60u 5u 60.01u 10u)
+* edges; the series 0 V sources measure what really enters each pin. The PWLs
+* follow the grid schedule in benches/measure.py, which checks them on every run
+ix 0 nx pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 1u 23.5u 1u 23.51u 1u 27u 1u 27.01u 1u 30u 1u 30.01u 2u 36u 2u 36.01u 2u 40u 2u 40.01u 2u 43u 2u 43.01u 2u 46u 2u 46.01u 5u 49.5u 5u 49.51u 5u 52.5u 5u 52.51u 5u 55.5u 5u 55.51u 5u 58.5u 5u 58.51u 10u 61.5u 10u 61.51u 10u 64.5u 10u 64.51u 10u 67.5u 10u 67.51u 10u 70.5u 10u)
+iy 0 ny pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 2u 23.5u 2u 23.51u 5u 27u 5u 27.01u 10u 30u 10u 30.01u 1u 36u 1u 36.01u 2u 40u 2u 40.01u 5u 43u 5u 43.01u 10u 46u 10u 46.01u 1u 49.5u 1u 49.51u 2u 52.5u 2u 52.51u 5u 55.5u 5u 55.51u 10u 58.5u 10u 58.51u 1u 61.5u 1u 61.51u 2u 64.5u 2u 64.51u 5u 67.5u 5u 67.51u 10u 70.5u 10u)
 iw 0 nw dc 5u
 ib 0 nb dc 5u
 rx nx 0 1g
@@ -46,7 +47,7 @@ xlogic vdd 0 clk pg cmp iwok cal hold strobe t0 t1 t2 t3 t4 done rail cal_sar
 .control
 set num_threads=1
 save v(vdd) v(pg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) i(vout) i(vmx) i(vmy) i(vmw)
-tran 2n 63u 0 20n uic
+tran 2n 70.5u 0 20n uic
 let iout = i(vout)
 let ix = i(vmx)
 let iy = i(vmy)

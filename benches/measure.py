@@ -1,10 +1,22 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 FULL_SCALE = 20e-6
 GRID = [1e-6, 2e-6, 5e-6, 10e-6]
+
+# CHAIN SCHEDULE
+# The chain deck's IX and IY PWLs are checked against this table on every run.
+# Points at low current keep a slow tail past 3 us, so they dwell longer.
+CHAIN_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "chain.sp")
+CHAIN_START = 15e-6
+CHAIN_EDGE = 10e-9
+CHAIN_IDLE = 10e-6  # Ix and Iy during calibration
+CHAIN_WINDOW = 1e-6  # read at the end of each dwell
+DWELL = 3e-6
+LONGER_DWELLS = {(1, 1): 5.5e-6, (1, 5): 3.5e-6, (2, 1): 6e-6, (2, 2): 4e-6, (5, 1): 3.5e-6}  # (Ix, Iy) in uA
 
 
 class MeasureError(Exception):
@@ -47,7 +59,9 @@ def column(table, name):
 
 def average(time, values, start, stop):
     """Time average of a piecewise-linear waveform over [start, stop]."""
-    if not time[0] <= start < stop <= time[-1]:
+    # a window may end on the last sample up to rounding of the printed time
+    slack = 1e-9 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
     area = 0.0
     for index in range(len(time) - 1):
@@ -80,18 +94,95 @@ def product_error(iout, ix, iy, iw):
     return iout - ix * iy / iw
 
 
-def grid_error(table, start, dwell, settle):
-    """Worst product error over the 4 x 4 grid, as a percentage of full scale."""
+def chain_schedule():
+    """Ix, Iy, start and end of each grid point, in the order that the chain deck applies them."""
+    points = []
+    begin = CHAIN_START
+    for ix in GRID:
+        for iy in GRID:
+            end = round(begin + LONGER_DWELLS.get((round(ix * 1e6), round(iy * 1e6)), DWELL), 12)
+            points.append((ix, iy, begin, end))
+            begin = end
+    return points
+
+
+def chain_pwl(schedule, axis):
+    """Breakpoints of the Ix (axis 0) or Iy (axis 1) PWL that a schedule needs."""
+    breakpoints = [(0.0, CHAIN_IDLE), (schedule[0][2], CHAIN_IDLE)]
+    for point in schedule:
+        breakpoints += [(point[2] + CHAIN_EDGE, point[axis]), (point[3], point[axis])]
+    return breakpoints
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_pwl(text, source):
+    """Breakpoints of the PWL of one source in a deck, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [line for line in lines if line.split() and line.split()[0].lower() == source.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} lines define source {source}")
+    match = re.search(r"pwl\s*\(([^)]*)\)", found[0], re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"source {source} has no PWL")
+    values = [spice_number(field) for field in match.group(1).replace(",", " ").split()]
+    if len(values) < 2 or len(values) % 2:
+        raise MeasureError(f"the PWL of {source} has {len(values)} values")
+    return list(zip(values[::2], values[1::2]))
+
+
+def check_pwl(found, expected, source):
+    if len(found) != len(expected):
+        raise MeasureError(f"the PWL of {source} has {len(found)} breakpoints, the schedule {len(expected)}")
+    for (t, value), (t_expected, value_expected) in zip(found, expected):
+        if abs(t - t_expected) > 1e-12 or abs(value - value_expected) > 1e-12:
+            raise MeasureError(
+                f"the PWL of {source} has {value:g} A at {t:g} s, the schedule {value_expected:g} A at {t_expected:g} s"
+            )
+
+
+def grid_error(table, schedule, window):
+    """Worst product error over the grid, read over the end of each dwell, as a percentage of full scale."""
     time = column(table, "time")
     worst = 0.0
-    for index in range(len(GRID) ** 2):
-        begin = start + index * dwell + settle
-        end = start + (index + 1) * dwell
-        currents = [average(time, column(table, name), begin, end) for name in ("iout", "ix", "iy", "iw")]
+    for ix, iy, begin, end in schedule:
+        currents = [average(time, column(table, name), end - window, end) for name in ("iout", "ix", "iy", "iw")]
+        for name, measured, applied in (("Ix", currents[1], ix), ("Iy", currents[2], iy)):
+            if abs(measured / applied - 1) > 0.02:
+                raise MeasureError(f"{name} reads {measured:g} A where the schedule applies {applied:g} A at {end:g} s")
         error = product_error(*currents) / FULL_SCALE * 100
         if abs(error) > abs(worst):
             worst = error
     return abs(worst)
+
+
+def grid_drift(table, schedule, span=1e-6, window=0.2e-6):
+    """Largest change of the output over the last span of a dwell, as a percentage of full scale, and its point."""
+    time = column(table, "time")
+    iout = column(table, "iout")
+    worst, where = -1.0, None
+    for ix, iy, begin, end in schedule:
+        if end - span < begin:
+            raise MeasureError(f"the dwell at {end:g} s is shorter than {span:g} s")
+        late = average(time, iout, end - window, end)
+        early = average(time, iout, end - span, end - span + window)
+        drift = abs(late - early) / FULL_SCALE * 100
+        if drift > worst:
+            worst, where = drift, (ix, iy)
+    return worst, where
 
 
 def settle_time(time, values, step_at, band):
@@ -138,6 +229,13 @@ def main(argv=None):
         table = read_table(os.path.join(args.dir, f"{args.figure}.dat"))
         time = column(table, "time")
         if args.figure == "chain":
+            schedule = chain_schedule()
+            if not os.path.isfile(CHAIN_DECK):
+                raise MeasureError(f"missing deck {CHAIN_DECK}")
+            with open(CHAIN_DECK) as handle:
+                deck = handle.read()
+            for axis, source in enumerate(("ix", "iy")):
+                check_pwl(deck_pwl(deck, source), chain_pwl(schedule, axis), source)
             pg = column(table, "pg_in")
             done = column(table, "done")
             vdd = max(column(table, "vdd"))
@@ -145,7 +243,11 @@ def main(argv=None):
             t_done = first_rise(time, done, vdd / 2, after=t_pg)
             print(f"cal_time_us = {(t_done - t_pg) * 1e6:.4f}")
             print(f"trim_code = {code_at(table, time[-1])}")
-            print(f"grid_error_fs_pct = {grid_error(table, 15e-6, 3e-6, 2e-6):.4f}")
+            print(f"grid_error_fs_pct = {grid_error(table, schedule, CHAIN_WINDOW):.4f}")
+            drift, (ix, iy) = grid_drift(table, schedule)
+            print(f"grid_drift_fs_pct = {drift:.4f}")
+            print(f"grid_drift_ix_ua = {ix * 1e6:g}")
+            print(f"grid_drift_iy_ua = {iy * 1e6:g}")
         elif args.figure == "mismatch":
             for name, (begin, end) in {"before": (0.2e-6, 0.9e-6), "after": (time[-1] - 0.4e-6, time[-1])}.items():
                 currents = [average(time, column(table, n), begin, end) for n in ("iout", "ix", "iy", "iw")]

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -30,28 +31,127 @@ def test_product_error_uses_the_measured_pin_currents():
     assert measure.product_error(4.3e-6, 9.9e-6, 2.2e-6, 4.95e-6) == pytest.approx(-0.1e-6)
 
 
-def grid_table(tmp_path, errors):
+def grid_table(tmp_path, errors, drifts=None, schedule=None):
+    """A chain waveform that holds each grid point, with an output error and a drift over its dwell."""
+    schedule = schedule or measure.chain_schedule()
+    drifts = drifts or {}
     names = ["time", "iout", "ix", "iy", "iw"]
-    rows = []
-    start, dwell = 15e-6, 3e-6
-    rows.append([0.0, 0.0, 10e-6, 10e-6, 5e-6])
-    for index in range(16):
-        ix = measure.GRID[index // 4]
-        iy = measure.GRID[index % 4]
+    rows = [[0.0, 0.0, 10e-6, 10e-6, 5e-6]]
+    for index, (ix, iy, begin, end) in enumerate(schedule):
         iout = ix * iy / 5e-6 + errors.get(index, 0.0)
-        for t in (start + index * dwell + 1e-9, start + (index + 1) * dwell):
-            rows.append([t, iout, ix, iy, 5e-6])
+        slope = drifts.get(index, 0.0)
+        for t in (begin + 1e-9, end - 1e-6, end):
+            rows.append([t, iout + slope * (t - end), ix, iy, 5e-6])
     return measure.read_table(write(tmp_path / "chain.dat", names, rows))
 
 
 def test_grid_error_finds_the_worst_point_as_percent_of_full_scale(tmp_path):
     table = grid_table(tmp_path, {3: 0.2e-6, 12: -0.4e-6})
-    assert measure.grid_error(table, 15e-6, 3e-6, 2e-6) == pytest.approx(2.0, rel=1e-6)
+    assert measure.grid_error(table, measure.chain_schedule(), 1e-6) == pytest.approx(2.0, rel=1e-6)
 
 
 def test_grid_error_picks_the_worst_in_either_order(tmp_path):
     table = grid_table(tmp_path, {3: -0.4e-6, 12: 0.2e-6})
-    assert measure.grid_error(table, 15e-6, 3e-6, 2e-6) == pytest.approx(2.0, rel=1e-6)
+    assert measure.grid_error(table, measure.chain_schedule(), 1e-6) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_grid_error_reads_the_end_of_each_dwell(tmp_path):
+    # a ramp of 1 uA/us over the last microsecond averages to -0.5 uA, 2.5 % of full scale
+    table = grid_table(tmp_path, {}, drifts={5: 1.0})
+    assert measure.grid_error(table, measure.chain_schedule(), 1e-6) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_grid_error_refuses_inputs_off_the_schedule(tmp_path):
+    schedule = measure.chain_schedule()
+    shifted = [(iy, ix, begin, end) for ix, iy, begin, end in schedule]
+    table = grid_table(tmp_path, {}, schedule=shifted)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_error(table, schedule, 1e-6)
+
+
+def test_grid_drift_of_a_ramp_is_its_slope_over_the_gap_between_windows(tmp_path):
+    # 0.01 uA/us over the 0.8 us between window starts is 8 nA, 0.04 % of full scale
+    for slope in (0.01, -0.01):
+        drift, point = measure.grid_drift(grid_table(tmp_path, {}, drifts={6: slope}), measure.chain_schedule())
+        assert drift == pytest.approx(0.04, rel=1e-6)
+        assert point == (2e-6, 5e-6)
+
+
+def test_grid_drift_picks_the_larger_point_in_either_order(tmp_path):
+    schedule = measure.chain_schedule()
+    for drifts, point in (({0: 0.02, 15: -0.05}, (10e-6, 10e-6)), ({0: -0.05, 15: 0.02}, (1e-6, 1e-6))):
+        drift, where = measure.grid_drift(grid_table(tmp_path, {}, drifts=drifts), schedule)
+        assert drift == pytest.approx(0.2, rel=1e-6)
+        assert where == point
+
+
+def test_grid_drift_ignores_a_step_settled_before_the_last_microsecond(tmp_path):
+    table = grid_table(tmp_path, {})
+    schedule = measure.chain_schedule()
+    ix, iy, begin, end = schedule[4]
+    time, iout = table["time"], table["iout"]
+    for index, t in enumerate(time):
+        if begin < t < end - 1.05e-6:
+            iout[index] += 1e-6
+    drift, _ = measure.grid_drift(table, schedule)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+def test_grid_drift_refuses_a_dwell_shorter_than_its_span(tmp_path):
+    table = grid_table(tmp_path, {})
+    schedule = measure.chain_schedule()
+    ix, iy, begin, end = schedule[2]
+    schedule[2] = (ix, iy, end - 0.5e-6, end)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_drift(table, schedule)
+
+
+def test_schedule_follows_the_grid_with_the_longer_dwells():
+    schedule = measure.chain_schedule()
+    assert [(ix, iy) for ix, iy, _, _ in schedule] == [(ix, iy) for ix in measure.GRID for iy in measure.GRID]
+    assert schedule[0][2] == pytest.approx(measure.CHAIN_START)
+    for (_, _, _, end), (_, _, begin, _) in zip(schedule, schedule[1:]):
+        assert begin == end
+    dwells = {(round(ix * 1e6), round(iy * 1e6)): end - begin for ix, iy, begin, end in schedule}
+    for point, dwell in dwells.items():
+        assert dwell == pytest.approx(measure.LONGER_DWELLS.get(point, measure.DWELL))
+
+
+def test_chain_deck_follows_the_schedule():
+    with open(measure.CHAIN_DECK) as handle:
+        deck = handle.read()
+    schedule = measure.chain_schedule()
+    for axis, source in enumerate(("ix", "iy")):
+        measure.check_pwl(measure.deck_pwl(deck, source), measure.chain_pwl(schedule, axis), source)
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", deck, re.MULTILINE)
+    assert measure.spice_number(stop.group(1)) == pytest.approx(schedule[-1][3])
+
+
+def test_pwl_check_sees_a_moved_breakpoint():
+    deck = "t\nix 0 nx pwl(0 10u 15u 10u 15.01u 1u\n+ 18u 1u)\n.end\n"
+    found = measure.deck_pwl(deck, "ix")
+    assert [value for pair in found for value in pair] == pytest.approx([0.0, 10e-6, 15e-6, 10e-6, 15.01e-6, 1e-6, 18e-6, 1e-6])
+    measure.check_pwl(found, [(0.0, 10e-6), (15e-6, 10e-6), (15.01e-6, 1e-6), (18e-6, 1e-6)], "ix")
+    for expected in ([(0.0, 10e-6), (15e-6, 10e-6), (15.01e-6, 1e-6), (19e-6, 1e-6)],
+                     [(0.0, 10e-6), (15e-6, 10e-6), (15.01e-6, 2e-6), (18e-6, 2e-6)],
+                     [(0.0, 10e-6), (15e-6, 10e-6), (15.01e-6, 1e-6)]):
+        with pytest.raises(measure.MeasureError):
+            measure.check_pwl(found, expected, "ix")
+
+
+def test_spice_numbers_take_their_suffixes():
+    assert measure.spice_number("15.01u") == pytest.approx(15.01e-6)
+    assert measure.spice_number("2.5n") == pytest.approx(2.5e-9)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("3m") == pytest.approx(3e-3)
+    assert measure.spice_number("1e-6") == pytest.approx(1e-6)
+    assert measure.spice_number("10uA") == pytest.approx(10e-6)
+
+
+def test_garbled_pwl_fails():
+    for deck in ("ix 0 nx pwl(0 10u 15u)\n", "ix 0 nx pwl(0 10u 15u x)\n", "ix 0 nx dc 10u\n", "iy 0 ny pwl(0 1u 1u 1u)\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.deck_pwl(deck, "ix")
 
 
 def test_settle_time_of_a_first_order_step():
@@ -105,6 +205,12 @@ def test_short_line_fails(tmp_path):
 def test_window_outside_the_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 1.001)
+
+
+def test_window_may_end_on_the_last_sample_up_to_rounding():
+    assert measure.average([0.0, 7e-5], [1.0, 1.0], 6.9e-5, 7e-5 + 1e-18) == pytest.approx(1.0)
 
 
 def test_never_settling_fails():
