@@ -222,7 +222,7 @@ def code_at(table, at):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from the waveforms that the testbenches write with wrdata.")
-    parser.add_argument("figure", choices=["chain", "mismatch", "step", "ripple", "recal"])
+    parser.add_argument("figure", choices=["chain", "mismatch", "step", "fall", "ripple", "recal"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -266,7 +266,7 @@ def main(argv=None):
                 print(f"code_{name} = {codes[-1]}")
                 print(f"cal_time_{name}_us = {(t_done - pg_at) * 1e6:.4f}")
             print(f"code_spread = {max(codes) - min(codes)}")
-        elif args.figure == "step":
+        elif args.figure in ("step", "fall"):
             print(f"settle_us = {settle_time(time, column(table, 'iout'), 2e-6, 0.01) * 1e6:.4f}")
         elif args.figure == "ripple":
             iout = column(table, "iout")

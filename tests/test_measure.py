@@ -172,6 +172,19 @@ def test_settle_time_sees_a_late_excursion_either_way():
         assert measure.settle_time(time, values, 0.0, 0.01) == pytest.approx(2e-6)
 
 
+def test_fall_reads_the_settling_of_a_falling_step(tmp_path, capsys):
+    tau = 0.3e-6
+    rows = []
+    for step in range(10001):
+        t = step * 1e-9
+        rows.append([t, 10e-6 if t < 2e-6 else 1e-6 + 9e-6 * math.exp(-(t - 2e-6) / tau)])
+    write(tmp_path / "fall.dat", ["time", "iout"], rows)
+    assert measure.main(["fall", "--dir", str(tmp_path)]) == 0
+    # 1 % of 1 uA is reached when 9 exp(-t/tau) = 0.01, t = tau ln 900
+    value = float(capsys.readouterr().out.split(" = ")[1])
+    assert value == pytest.approx(tau * math.log(900) * 1e6, abs=2e-3)
+
+
 def test_peak_to_peak_of_a_sine():
     time = [i * 1e-9 for i in range(5000)]
     values = [10e-6 + 0.1e-6 * math.sin(2 * math.pi * 1e6 * t) for t in time]
