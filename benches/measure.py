@@ -18,6 +18,10 @@ CHAIN_WINDOW = 1e-6  # read at the end of each dwell
 DWELL = 3e-6
 LONGER_DWELLS = {(1, 1): 5.5e-6, (1, 5): 3.5e-6, (2, 1): 6e-6, (2, 2): 4e-6, (5, 1): 3.5e-6}  # (Ix, Iy) in uA
 
+# RECOVERY
+RECOVERY_POINTS = [2, 10]  # Ix in uA at Iy = 10, Iw = 5 uA
+RELEASE = 1e-6
+
 
 class MeasureError(Exception):
     pass
@@ -185,9 +189,10 @@ def grid_drift(table, schedule, span=1e-6, window=0.2e-6):
     return worst, where
 
 
-def settle_time(time, values, step_at, band):
-    """Time from step_at until values stay within band (relative) of their final value."""
-    final = values[-1]
+def settle_time(time, values, step_at, band, final=None):
+    """Time from step_at until values stay within band (relative) of their final value, or of a given one."""
+    if final is None:
+        final = values[-1]
     if final == 0:
         raise MeasureError("final value is zero")
     limit = abs(final) * band
@@ -200,6 +205,39 @@ def settle_time(time, values, step_at, band):
     if last_outside > step_at + 0.8 * (time[-1] - step_at):
         raise MeasureError("does not stay settled for the last fifth of the run")
     return last_outside - step_at
+
+
+def hysteresis(forced, values):
+    """Largest difference of values between the way up and the way down of a sweep, at equal forced values.
+
+    The forced values must rise to one peak and fall back to where they started, and the
+    peak must raise the values, or else the forced current is not reaching its node.
+    """
+    if len(forced) < 3 or len(values) != len(forced):
+        raise MeasureError("the sweep is too short")
+    peak = max(range(len(forced)), key=lambda index: forced[index])
+    if peak == 0 or peak == len(forced) - 1:
+        raise MeasureError("the sweep does not go up and back")
+    up, down = forced[: peak + 1], forced[peak:]
+    if any(b <= a for a, b in zip(up, up[1:])) or any(b >= a for a, b in zip(down, down[1:])):
+        raise MeasureError("the sweep is not monotonic on each way")
+    if abs(forced[-1] - forced[0]) > 1e-3 * abs(forced[peak]):
+        raise MeasureError("the sweep does not return to its start")
+    if values[peak] <= values[0]:
+        raise MeasureError("the output does not rise with the forced current")
+    worst = 0.0
+    for index in range(peak):
+        target = forced[index]
+        for later in range(peak, len(forced) - 1):
+            f0, f1 = forced[later], forced[later + 1]
+            if f1 <= target <= f0:
+                v0, v1 = values[later], values[later + 1]
+                back = v0 + (target - f0) / (f1 - f0) * (v1 - v0)
+                break
+        else:
+            raise MeasureError(f"the way down never reaches {target:g}")
+        worst = max(worst, abs(values[index] - back))
+    return worst
 
 
 def peak_to_peak(time, values, start, stop):
@@ -220,12 +258,43 @@ def code_at(table, at):
     return code
 
 
+def recovery(folder):
+    worst_hysteresis, worst_return = 0.0, 0.0
+    for point in RECOVERY_POINTS:
+        sweep = read_table(os.path.join(folder, f"recovery_dc_{point}.dat"))
+        forced, iout = column(sweep, "forced"), column(sweep, "iout")
+        normal = iout[0]
+        if normal <= 0:
+            raise MeasureError(f"no output at Ix = {point} uA")
+        spread = hysteresis(forced, iout) / normal * 100
+
+        release = read_table(os.path.join(folder, f"recovery_tran_{point}.dat"))
+        time = column(release, "time")
+        held = average(time, column(release, "forced"), 0.0, RELEASE)
+        after = average(time, column(release, "forced"), RELEASE + 20e-9, time[-1])
+        if abs(held - max(forced)) > 0.01 * max(forced) or abs(after) > 1e-3 * max(forced):
+            raise MeasureError(f"the transient at Ix = {point} uA is not released from {max(forced):g} A at {RELEASE:g} s")
+        back = settle_time(time, column(release, "iout"), RELEASE, 0.01, final=normal)
+
+        print(f"normal_ix{point}_ua = {normal * 1e6:.4f}")
+        print(f"returned_ix{point}_ua = {iout[-1] * 1e6:.4f}")
+        print(f"hysteresis_ix{point}_pct = {spread:.4f}")
+        print(f"return_ix{point}_us = {back * 1e6:.4f}")
+        worst_hysteresis = max(worst_hysteresis, spread)
+        worst_return = max(worst_return, back)
+    print(f"hysteresis_pct = {worst_hysteresis:.4f}")
+    print(f"return_us = {worst_return * 1e6:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from the waveforms that the testbenches write with wrdata.")
-    parser.add_argument("figure", choices=["chain", "mismatch", "step", "fall", "ripple", "recal"])
+    parser.add_argument("figure", choices=["chain", "mismatch", "step", "fall", "ripple", "recal", "recovery"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
+        if args.figure == "recovery":
+            recovery(args.dir)
+            return 0
         table = read_table(os.path.join(args.dir, f"{args.figure}.dat"))
         time = column(table, "time")
         if args.figure == "chain":

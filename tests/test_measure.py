@@ -172,6 +172,120 @@ def test_settle_time_sees_a_late_excursion_either_way():
         assert measure.settle_time(time, values, 0.0, 0.01) == pytest.approx(2e-6)
 
 
+def test_settle_time_to_a_given_value():
+    tau = 0.2e-6
+    time = [i * 1e-9 for i in range(6000)]
+    values = [40.0 if t < 1e-6 else 4.0 + 36.0 * math.exp(-(t - 1e-6) / tau) for t in time]
+    # 1 % of 4 is reached when 36 exp(-t/tau) = 0.04, t = tau ln 900
+    assert measure.settle_time(time, values, 1e-6, 0.01, final=4.0) == pytest.approx(tau * math.log(900), abs=2e-9)
+    # a band about 3.98 is entered at 36 exp(-t/tau) = 0.0198, t = tau ln 1818
+    assert measure.settle_time(time, values, 1e-6, 0.01, final=3.98) == pytest.approx(tau * math.log(36 / 0.0198), abs=2e-9)
+
+
+def test_settle_time_refuses_an_output_held_away_from_the_given_value():
+    time = [i * 1e-8 for i in range(500)]
+    values = [40.0] * 100 + [36.0] * 400
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 1e-6, 0.01, final=4.0)
+
+
+def sweep_up_and_back(up, down):
+    forced = [0.0, 10.0, 20.0, 30.0, 40.0, 30.0, 20.0, 10.0, 0.0]
+    return forced, up + down
+
+
+def test_hysteresis_is_the_largest_gap_between_the_ways():
+    forced, values = sweep_up_and_back([4.0, 30.0, 60.0, 90.0, 119.0], [90.0, 60.5, 30.0, 4.2])
+    assert measure.hysteresis(forced, values) == pytest.approx(0.5)
+    # a latched way down sits above the way up, a lost one below
+    forced, values = sweep_up_and_back([4.0, 30.0, 60.0, 90.0, 119.0], [90.0, 60.0, 30.0, 36.0])
+    assert measure.hysteresis(forced, values) == pytest.approx(32.0)
+    forced, values = sweep_up_and_back([4.0, 30.0, 60.0, 90.0, 119.0], [90.0, 60.0, 28.0, 4.0])
+    assert measure.hysteresis(forced, values) == pytest.approx(2.0)
+
+
+def test_hysteresis_picks_the_larger_gap_in_either_order():
+    for down in ([89.0, 60.0, 27.0, 4.0], [87.0, 60.0, 29.0, 4.0]):
+        forced, values = sweep_up_and_back([4.0, 30.0, 60.0, 90.0, 119.0], down)
+        assert measure.hysteresis(forced, values) == pytest.approx(3.0)
+
+
+def test_hysteresis_interpolates_the_way_down():
+    forced = [0.0, 10.0, 20.0, 40.0, 25.0, 5.0, 0.0]
+    values = [0.0, 10.0, 20.0, 40.0, 25.0, 5.0, 0.0]
+    assert measure.hysteresis(forced, values) == pytest.approx(0.0, abs=1e-12)
+    values[4] = 28.0
+    # at 20 the way down reads 5 + (20 - 5) / 20 * 23 = 22.25
+    assert measure.hysteresis(forced, values) == pytest.approx(2.25)
+
+
+def test_hysteresis_refuses_a_broken_sweep():
+    up = [4.0, 30.0, 60.0, 90.0, 119.0]
+    for forced, values in (
+        ([0.0, 10.0, 20.0, 30.0, 40.0], up),
+        ([0.0, 10.0, 20.0, 30.0, 40.0, 30.0, 20.0, 10.0, 5.0], up + [90.0, 60.0, 30.0, 10.0]),
+        ([0.0, 10.0, 10.0, 30.0, 40.0, 30.0, 20.0, 10.0, 0.0], up + [90.0, 60.0, 30.0, 4.0]),
+        ([0.0, 10.0, 20.0, 30.0, 40.0, 30.0, 20.0, 10.0, 0.0], [4.0, 3.0, 2.0, 1.0, 0.5, 1.0, 2.0, 3.0, 4.0]),
+        ([0.0, 10.0, 20.0], [4.0, 30.0]),
+    ):
+        with pytest.raises(measure.MeasureError):
+            measure.hysteresis(forced, values)
+
+
+def recovery_files(folder, gaps, returns):
+    """Sweeps with a gap on the way down, and releases that relax with a given time constant."""
+    for point, gap in gaps.items():
+        normal = point * 2e-6
+        forced = [step * 1e-6 for step in range(0, 41, 5)] + [step * 1e-6 for step in range(35, -1, -5)]
+        up = [normal + 2.5 * f for f in forced[:9]]
+        down = [normal + 2.5 * f for f in forced[9:]]
+        down[-2] += gap * normal
+        write(folder / f"recovery_dc_{point}.dat", ["v-sweep", "iout", "forced"],
+              [[index, value, f] for index, (value, f) in enumerate(zip(up + down, forced))])
+        rows = []
+        for step in range(8001):
+            t = step * 1e-9
+            held = t < measure.RELEASE
+            iout = normal + 100e-6 * (1.0 if held else math.exp(-(t - measure.RELEASE) / returns[point]))
+            rows.append([t, iout, 40e-6 if held else 0.0])
+        write(folder / f"recovery_tran_{point}.dat", ["time", "iout", "forced"], rows)
+
+
+def test_recovery_reports_the_worse_point_in_either_order(tmp_path, capsys):
+    # 100 uA relaxes into 1 % of 4 uA after tau ln 2500, and into 1 % of 20 uA after tau ln 500
+    cases = (
+        ({2: 0.01, 10: 0.03}, {2: 0.5e-6, 10: 0.2e-6}, 0.5 * math.log(2500)),
+        ({2: 0.03, 10: 0.01}, {2: 0.2e-6, 10: 0.5e-6}, 0.5 * math.log(500)),
+    )
+    for gaps, returns, slowest in cases:
+        recovery_files(tmp_path, gaps, returns)
+        assert measure.main(["recovery", "--dir", str(tmp_path)]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(lines["hysteresis_pct"]) == pytest.approx(3.0, rel=1e-3)
+        assert float(lines["return_us"]) == pytest.approx(slowest, abs=2e-3)
+        assert float(lines["normal_ix10_ua"]) == pytest.approx(20.0)
+        assert float(lines["returned_ix2_ua"]) == pytest.approx(4.0)
+
+
+def test_recovery_fails_without_a_release(tmp_path, capsys):
+    recovery_files(tmp_path, {2: 0.0, 10: 0.0}, {2: 0.2e-6, 10: 0.2e-6})
+    os.remove(tmp_path / "recovery_tran_10.dat")
+    assert measure.main(["recovery", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_recovery_fails_when_the_forced_current_is_not_released(tmp_path, capsys):
+    recovery_files(tmp_path, {2: 0.0, 10: 0.0}, {2: 0.2e-6, 10: 0.2e-6})
+    path = tmp_path / "recovery_tran_2.dat"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = "4.0e-05"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    assert measure.main(["recovery", "--dir", str(tmp_path)]) == 1
+    assert "released" in capsys.readouterr().err
+
+
 def test_fall_reads_the_settling_of_a_falling_step(tmp_path, capsys):
     tau = 0.3e-6
     rows = []
