@@ -12,7 +12,7 @@ vcmp vdd vdd_cmp 0
 ibias 0 nbias dc 5u
 rbias nbias 0 1g
 cbias nbias 0 1p
-xbias vdd 0 nbias vb vbs vcn vcp vbp vmid bias
+xbias vdd 0 nbias vb vbs vcl vcp vbp vmid bias
 
 * PRODUCT CURRENT
 iproduct vdd c 5u

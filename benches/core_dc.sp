@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 
 * BIAS FROM THE BIAS BLOCK
 ibias 0 vbn dc 5u
-xbias vdd 0 vbn vb vbs vcn vcp vbp vmid bias
+xbias vdd 0 vbn vb vbs vcl vcp vbp vmid bias
 
 * INPUTS
 * AZ takes a fixed 5 uA in place of the trim DAC, which only sets the squarer/divider's point
@@ -24,7 +24,7 @@ vfx fx 0 {vdd-1.15}
 vfy fy 0 {vdd-1.15}
 
 * CORE, FEEDER GATES ON THEIR FOLLOWER DRAINS
-xcore vdd 0 vb vbs vcn vbn xin yin win iz az outh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+xcore vdd 0 vb vbs vcl vbn xin yin win iz az outh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
 
 .control
 set num_threads=1

@@ -1,39 +1,54 @@
-.subckt bias VDD VSS IBIAS VB VBS VCN VCP VBP VMID
+.subckt bias VDD VSS IBIAS VB VBS VCL VCP VBP VMID
 
 * REFERENCE DIODE
-* two long units so the IBIAS copies match the mirror units
-XMR1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four 4/4 units at 1.25 uA, the unit of every IBIAS copy; the cascode on VCL
+* holds the units at the drain voltage of the cascoded copies
+XMRC IBIAS VCL MRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR1 MRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 MRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 MRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR4 MRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS REFERENCE, VDD-REFERRED
-XNP1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNP2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its sinks stay uncascoded, because VCL itself starts from this current
+XNP1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNP2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNP3 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNP4 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOOP GATE BIAS
-* lvt replica at a third of the loop device's W/L and 5 uA, so VB sits one
-* loop-device VSG at 15 uA below VDD; the wide feeders pass 23 uA in triode
-* with what is left, and the floating gate node gains room for its cascode
-XNB1 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB2 VB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt replica at 3.25/8 and 5 uA, so VB sits one loop-device VSG at about 31 uA
+* below VDD and the feeders stay in saturation at full scale; the sink is
+* cascoded, so VB follows VDD and not the sink's drain conductance
+XNBC VB VCL NBC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB1 NBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB2 NBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB3 NBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB4 NBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.25 l=8 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 
 * SQUARER/DIVIDER GATE BIAS
-* its loop devices carry at most Iw/2 + I0 on the fixed side, so the replica
-* is 3/8 of the loop W/L at 5 uA (about 13 uA in a loop device) and lifts the
-* floating gate node clear of its sinks at the slow cold corner
-XNS1 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS2 VBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=8 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* 7.5/8 at 5 uA, a loop device at about 13 uA
+XNSC VBS VCL NSC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNS1 NSC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS2 NSC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS3 NSC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS4 NSC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* NMOS CASCODE BIAS
-* weak diode, one unit VGS plus about 0.35 V above the units' saturation
-XPC VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* LOW CASCODE BIAS
+* a weak diode of the cascodes' kind at 5 uA from the PMOS reference; every
+* cascode of the core and the mirrors sits on it, which puts each leg's drain
+* 40 to 80 mV above its VDSAT over the corners
+XPC VCL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNC VCL VCL VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * PMOS CASCODE BIAS
-XN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN31 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN32 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN33 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN34 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MID-RAIL

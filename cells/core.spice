@@ -1,188 +1,199 @@
-.subckt core VDD VSS VB VBS VCN VBN XIN YIN WIN IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ
+.subckt core VDD VSS VB VBS VCL VBN XIN YIN WIN IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ
 
 * GEOMETRIC-MEAN LOOP
-* pfet_01v8_lvt 10/8 in own wells, source tied to bulk: VSG near 1.12 V at 10 uA
-* in ss at 0 C leaves room for a feeder and a sink, 80 um2 keeps the offset low,
-* and W/L = 1.25 gave the lowest grid error over the three corners
-XGMX GDX VB GP GP sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGM4 GG GG GP GP sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGMY GDY GG GQ GQ sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGM3 GD3 VB GQ GQ sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pfet_01v8_lvt 20/8 in own wells, source tied to bulk: twice the W of the first
+* cut lowers VSG at the top current by about 0.1 V, which lifts VB, GG and SG
+* enough for the cascodes below the floating gates; L stays 8 for matching
+XGMX GDX VB GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XGM4 GG GG GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XGMY GDY GG GQ GQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XGM3 GD3 VB GQ GQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * GEOMETRIC-MEAN FEEDERS
 * gates are ports (FGX, FGY) tied to GDX, GDY one level up, so the stability
-* testbench can open each follower at its high-impedance node; W/L of 64 passes
-* the source current in triode at 0.06 to 0.1 V, which leaves room under GG
-XGFP GP FGX VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XGFQ GQ FGY VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* testbench can open each follower at its high-impedance node. VB puts the
+* feeders in saturation at full scale: a feeder in triode passes the supply to
+* P and Q through its channel resistance, which set a 1 MHz peak
+XGFP GP FGX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XGFQ GQ FGY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * GEOMETRIC-MEAN COMPENSATION
-* referred to VDD like the feeder sources; the Y follower carries the larger
-* capacitor, and 60 and 80 um keep both followers above 60 deg with the wide
-* feeders, down to ff at 85 C and 1.71 V
-XGCX GDX VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-XGCY GDY VDD sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* referred to VDD like the feeder sources; a triode pfet of about 3 kOhm, gate
+* at VSS, in series with each capacitor puts a zero near the crossover
+XGCX GDX GDXC sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+XGRX GDXC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGCY GDY GDYC sky130_fd_pr__cap_mim_m3_1 w=85 l=85
+XGRY GDYC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* GEOMETRIC-MEAN CASCODES
+* one cascode per sum node on VCL: the legs of a node join below it, so GG, GD3
+* and the follower drains carry one small drain each, and every leg sits at the
+* drain voltage of the diode that it copies
+XXOC GDX VCL XOC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYOC GDY VCL YOC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGKG GG VCL GGK VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZI GD3 VCL GZD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GEOMETRIC-MEAN STANDING CURRENT
-* 1.4 uA more in every loop device lifts the 1 uA device out of moderate
-* inversion; long for matching
-XGSX GDX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=16 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XGSY GDY VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=16 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XGSG GGK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=16 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XGS3 GD3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=16 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* about 1.4 uA more in every loop device lifts the 1 uA device out of weak
+* inversion; 4.5/4 against the 4/4 reference units of the bias block
+XGSX XOC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XGSY YOC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XGSG GGK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XGS3 GZD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * IZ GENERATOR
-* the diode at the M3 drain takes I3 - (Ix + Iy)/4 - I0 = Iz/2; one copy closes
-* the loop at GG, two cascoded copies give Iz to the trim DAC
-XGZI GD3 VCN GZD VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGZD GZD GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGZG GGK GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGZO1 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGZO2 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGZC IZ VCN GZC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the diode below XGZI takes I3 - (Ix + Iy)/4 - I0 = Iz/2; one copy closes the
+* loop at GG, two give Iz to the trim DAC. 8/2 holds VDSAT near 0.1 V at 5 uA
+* with the gate area of the first cut, since GD3 is a node of the loop
+XGZD GZD GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZG GGK GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZO1 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZO2 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZC IZ VCL GZC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * X INPUT MIRROR
-* the input cascode puts the diode units at the drain voltage of the cascoded
-* copies; unit 2/4 carries a quarter of the input, 0.25 to 2.5 uA
-XXIC XIN VCN XMC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XXD1 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXD2 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXD3 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXD4 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXO1 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXO2 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXO3 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXO4 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXOC GDX VCN XOC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* single quarter units into the sums, behind the cascode under GG
-XXQG GGK XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXQ3 GD3 XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit 8/4 carries a quarter of the input, 0.25 to 2.5 uA, at VDSAT below 0.12 V
+XXIC XIN VCL XMC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXD1 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXD2 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXD3 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXD4 XMC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXO1 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXO2 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXO3 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXO4 XOC XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* quarter units into the sums
+XXQG GGK XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XXQ3 GZD XIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Y INPUT MIRROR
-XYIC YIN VCN YMC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYD1 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYD2 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYD3 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYD4 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYO1 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYO2 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYO3 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYO4 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYOC GDY VCN YOC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYQG GGK YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYQ3 GD3 YIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYIC YIN VCL YMC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYD1 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYD2 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYD3 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYD4 YMC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYO1 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYO2 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYO3 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYO4 YOC YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYQG GGK YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XYQ3 GZD YIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SQUARER/DIVIDER LOOP
-* same lvt 10/8 devices as the geometric-mean loop, run at half scale so the
+* same lvt 20/8 devices as the geometric-mean loop, run at half scale so the
 * output device sees at most 10 uA
-XSMX SDX VBS SP SP sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSM4 SG SG SP SP sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSMY SOD SG SQ SQ sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSM3 SD3 VBS SQ SQ sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSMX SDX VBS SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSM4 SG SG SP SP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSMY SOD SG SQ SQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSM3 SD3 VBS SQ SQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SQUARER/DIVIDER FEEDERS
-* Q follows the M3 drain here, since the My current is the unknown
-XSFP SP FSX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSFQ SQ FSQ VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Q follows the M3 drain, since the My current is the unknown, and its feeder is
+* wide so that the M3 follower can return from an overload quickly. The X feeder
+* only carries Iw/2 and the M4 sum; narrow, its gain stays below one above the
+* compensation zero
+XSFP SP FSX VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSFQ SQ FSQ VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * SQUARER/DIVIDER COMPENSATION
-* a pfet in triode, gate at VSS and source at VDD, puts about 16 kOhm in series
-* with the X capacitor for a zero near the crossover; with 1.7 to 1.9 V on its
-* gate it stays within about 15 to 19 kOhm over the corners. Sized on the
-* extracted core, whose wiring on SDX costs the follower about 10 deg
-XSCX SDX SDXC sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-XSRX SDXC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XSC3 SD3 VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* a pfet in triode, gate at VSS and source at VDD, puts about 14 kOhm in series
+* with the X capacitor for a zero near the crossover
+XSCX SDX SDXC sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XSRX SDXC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSC3 SD3 VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* SQUARER/DIVIDER CASCODES
+XSKG SG VCL SGK VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSK3 SD3 VCL S3K VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SQUARER/DIVIDER STANDING CURRENT
-* the sink on the output diode takes it back out of My, so the diode carries
+* the sink below the output diode takes it back out of My, so the diode carries
 * Iout/2 alone
-XSSX SDX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XSSG SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XSS3 SD3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XSSO SOD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=16 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XSSX WHC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSSG SGK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSS3 S3K VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSSO SOC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * SCALED IZ INPUT
 * four units take alpha*Iz from the trim DAC, one unit to each sum node
-XSAI AZ VCN SAC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSA1 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSA2 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSA3 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSA4 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSAG SG AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSA3D SD3 AZ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAI AZ VCL SAC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSA1 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSA2 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSA3 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSA4 SAC AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSAG SGK AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSA3D S3K AZ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT GENERATOR
-* the My drain feeds a diode of four units, so the generator inverts: more
-* My current raises both sums, which pulls SG down and limits it
-XSOI SOD VCN SOC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSO1 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSO2 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSO3 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSO4 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSOG SG SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSO3D SD3 SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the My drain feeds a diode of four units, so the generator inverts: more My
+* current raises both sums, which pulls SG down and limits it. The cascode is
+* eight times wider than the others, so that at several times full scale SOC
+* stays above the sum nodes and the legs never copy more than their diode; with
+* the diode crushed the positive loop had a second state near 35 uA
+XSOI SOD VCL SOC VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XSO1 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSO2 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSO3 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSO4 SOC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSOG SGK SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSO3D S3K SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HALF-SCALE OUTPUT, CASCODED
-XSH1 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSH2 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSH3 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSH4 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSHC OUTH VCN SHC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH1 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH2 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH3 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSH4 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSHC OUTH VCL SHC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * W MIRROR
-* unit 4/8 carries Iw/8, 0.6 to 1.25 uA; four times the input mirrors' unit
-* area, since the replica legs and the sum legs set what the calibration trims
-XWIC WIN VCN WMC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD1 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD2 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD3 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD4 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD5 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD6 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD7 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWD8 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit 8/4 carries Iw/8, 0.6 to 1.25 uA
+XWIC WIN VCL WMC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD1 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD2 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD3 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD4 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD5 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD6 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD7 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWD8 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * HALF SCALE TO THE SQUARER/DIVIDER X FOLLOWER
-XWH1 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWH2 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWH3 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWH4 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWHC SDX VCN WHC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWH1 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWH2 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWH3 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWH4 WHC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWHC SDX VCL WHC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* W SUM LEGS, Iw/8 EACH
-XWQG SG WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWQ3 SD3 WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W SUM LEGS, IW/8 EACH
+XWQG SGK WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWQ3 S3K WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMPARATOR REFERENCE
-* eight units give Iw; two w=1 l=18 in series add about Iw/190, half a trim
+* eight units give Iw; two w=1 l=5 in series add about Iw/190, half a trim
 * step of the reading, so the search rounds
-XWR1 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR2 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR3 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR4 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR5 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR6 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR7 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWR8 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWRS1 WRC WIN WRS VSS sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWRS2 WRS WIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWRC RD VCN WRC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWR1 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR2 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR3 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR4 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR5 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR6 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR7 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWR8 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWRS1 WRC WIN WRS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWRS2 WRS WIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWRC RD VCL WRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REPLICA LEGS FOR THE X AND Y CALIBRATION COPIES
 * Iw/2 each, folded to PMOS sources one level up
-XWFX1 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFX2 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFX3 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFX4 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFXC FX VCN WFXC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFY1 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFY2 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFY3 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFY4 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWFYC FY VCN WFYC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* CASCODE UNDER THE GEOMETRIC-MEAN FLOATING GATE
-* GG follows VDD, so its four sinks sit behind one shared cascode whose few fF
-* of drain keep the sinks' area off the floating node
-XGKG GG VCN GGK VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFX1 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFX2 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFX3 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFX4 WFXC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFXC FX VCL WFXC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFY1 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFY2 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFY3 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFY4 WFYC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XWFYC FY VCL WFYC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -8,15 +8,15 @@ XIP VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX GDX 
 .subckt putratio_open VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX FGX GDY FGY SDX FSX SD3 FSQ
 
 * BIAS
-XBIAS VDD VSS IBIAS VB VBS VCN VCP VBP VMID bias
+XBIAS VDD VSS IBIAS VB VBS VCL VCP VBP VMID bias
 
 * INPUT STEERING AND CALIBRATION COPIES
-XINX VDD VSS VCN CAL IX CALX XIN mirror_in
-XINY VDD VSS VCN CAL IY CALY YIN mirror_in
+XINX VDD VSS VCL CAL IX CALX XIN mirror_in
+XINY VDD VSS VCL CAL IY CALY YIN mirror_in
 XINW VDD VSS VCP VBP CAL IW RD FX FY C CALX CALY IWOK mirror_w
 
 * DRAWN CORE
-XCORE VDD VSS VB VBS VCN IBIAS XIN YIN IW IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ core
+XCORE VDD VSS VB VBS VCL IBIAS XIN YIN IW IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ core
 
 * TRIM
 XDAC VDD VSS IZ AZ T0 T1 T2 T3 T4 trim_dac
@@ -29,7 +29,7 @@ XCMP VDD VSS VMID C HOLD STROBE CMP comparator
 * estimated at 0.1 fF/um of minimum metal 1 for the routing between blocks
 CWVB VB VSS 20f
 CWVBS VBS VSS 20f
-CWVCN VCN VSS 60f
+CWVCL VCL VSS 60f
 CWVBN IBIAS VSS 40f
 CWVCP VCP VSS 30f
 CWXIN XIN VSS 10f

@@ -125,7 +125,7 @@ def test_following_nets_are_the_vdd_referred_ones(netlist):
     _, instances = netlist
     following = core.following_nets(instances)
     assert {"GG", "SG", "GDX", "GDY", "SDX", "SD3", "GP", "GQ", "SP", "SQ", "VB", "VBS", "SDXC"} <= following
-    assert not following & {"GD3", "GGK", "SOD", "VDD", "VSS", "VBN", "VCN", "XIN", "WIN"}
+    assert not following & {"GD3", "GGK", "SOD", "VDD", "VSS", "VBN", "VCL", "XIN", "WIN"}
 
 
 def test_parted_rows_keep_their_centre(arrays):
