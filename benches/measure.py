@@ -258,8 +258,30 @@ def code_at(table, at):
     return code
 
 
+def held_level(forced, values, target):
+    """Forced current at which the way up of a sweep first takes the output to target."""
+    peak = max(range(len(forced)), key=lambda index: forced[index])
+    for index in range(1, peak + 1):
+        if values[index] >= target > values[index - 1]:
+            f0, f1 = forced[index - 1], forced[index]
+            return f0 + (target - values[index - 1]) * (f1 - f0) / (values[index] - values[index - 1])
+    raise MeasureError(f"the way up never takes the output to {target:g} A")
+
+
+def release_time(folder, name, level, normal):
+    """Time from the release until the output stays within 1 % of its normal value."""
+    table = read_table(os.path.join(folder, name))
+    time, iout, forced = column(table, "time"), column(table, "iout"), column(table, "forced")
+    held = average(time, forced, 0.0, RELEASE)
+    after = average(time, forced, RELEASE + 20e-9, time[-1])
+    if abs(held - level) > 0.01 * level or abs(after) > 1e-3 * level:
+        raise MeasureError(f"{name} is not released from {level:g} A at {RELEASE:g} s")
+    return settle_time(time, iout, RELEASE, 0.01, final=normal), average(time, iout, 0.5 * RELEASE, RELEASE)
+
+
 def recovery(folder):
-    worst_hysteresis, worst_return = 0.0, 0.0
+    worst = {"hysteresis": 0.0, "return": 0.0, "return_top": 0.0}
+    latched = 2 * FULL_SCALE
     for point in RECOVERY_POINTS:
         sweep = read_table(os.path.join(folder, f"recovery_dc_{point}.dat"))
         forced, iout = column(sweep, "forced"), column(sweep, "iout")
@@ -268,22 +290,24 @@ def recovery(folder):
             raise MeasureError(f"no output at Ix = {point} uA")
         spread = hysteresis(forced, iout) / normal * 100
 
-        release = read_table(os.path.join(folder, f"recovery_tran_{point}.dat"))
-        time = column(release, "time")
-        held = average(time, column(release, "forced"), 0.0, RELEASE)
-        after = average(time, column(release, "forced"), RELEASE + 20e-9, time[-1])
-        if abs(held - max(forced)) > 0.01 * max(forced) or abs(after) > 1e-3 * max(forced):
-            raise MeasureError(f"the transient at Ix = {point} uA is not released from {max(forced):g} A at {RELEASE:g} s")
-        back = settle_time(time, column(release, "iout"), RELEASE, 0.01, final=normal)
+        level = held_level(forced, iout, latched)
+        back, start = release_time(folder, f"recovery_tran_{point}.dat", level, normal)
+        if abs(start - latched) > 0.02 * latched:
+            raise MeasureError(f"the transient at Ix = {point} uA starts at {start:g} A, not at {latched:g} A")
+        back_top, _ = release_time(folder, f"recovery_top_{point}.dat", max(forced), normal)
 
         print(f"normal_ix{point}_ua = {normal * 1e6:.4f}")
         print(f"returned_ix{point}_ua = {iout[-1] * 1e6:.4f}")
         print(f"hysteresis_ix{point}_pct = {spread:.4f}")
+        print(f"held_ix{point}_ua = {level * 1e6:.4f}")
         print(f"return_ix{point}_us = {back * 1e6:.4f}")
-        worst_hysteresis = max(worst_hysteresis, spread)
-        worst_return = max(worst_return, back)
-    print(f"hysteresis_pct = {worst_hysteresis:.4f}")
-    print(f"return_us = {worst_return * 1e6:.4f}")
+        print(f"return_top_ix{point}_us = {back_top * 1e6:.4f}")
+        worst["hysteresis"] = max(worst["hysteresis"], spread)
+        worst["return"] = max(worst["return"], back)
+        worst["return_top"] = max(worst["return_top"], back_top)
+    print(f"hysteresis_pct = {worst['hysteresis']:.4f}")
+    print(f"return_us = {worst['return'] * 1e6:.4f}")
+    print(f"return_top_us = {worst['return_top'] * 1e6:.4f}")
 
 
 def main(argv=None):

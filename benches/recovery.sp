@@ -1,4 +1,4 @@
-recovery: current forced into the squarer/divider output diode SOD, swept up to 40 uA and back and released from 40 uA, at (2, 10, 5) and (10, 10, 5)
+recovery: current forced into the squarer/divider output diode SOD, swept up to 40 uA and back, and released from the state that holds the output at twice full scale and from 40 uA, at (2, 10, 5) and (10, 10, 5)
 .include cells/putratio.spice
 
 vdd vdd 0 {vdd}
@@ -34,18 +34,22 @@ vt0 t0 0 0
 
 xdut vdd 0 nx ny nw pinout nb cal hold strobe t0 t1 t2 t3 t4 cmp iwok putratio
 
-* FORCED CURRENT INTO SOD, 1 UA PER VOLT OF SWEEP
+* FORCED CURRENT INTO SOD, 1 UA PER VOLT
 * One DC sweep of SWEEP from 0 to 80 takes the current up to 40 uA and back to 0,
-* so the way down starts from the state reached at the top. In the transient the
-* PWL holds 40 uA for the operating point and releases it at 1 us.
-vsweep sweep 0 pwl(0 40 1u 40 1.01u 0)
+* so the way down starts from the state reached at the top. In the transients
+* LEVEL sets the held current, which RELEASE cuts at 1 us; the operating point
+* is taken with the current held.
+vsweep sweep 0 pwl(0 0)
 bforce 0 xdut.xip.xcore.sod i = 1u*(40 - abs(v(sweep) - 40))
+vlevel level 0 dc 0
+vrelease release 0 pwl(0 1 1u 1 1.01u 0)
+bhold 0 xdut.xip.xcore.sod i = 1u*v(level)*v(release)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(sweep)
+save i(vout) v(sweep) v(level) v(release)
 
 foreach point 2 10
   let ix_value = $point*1u
@@ -61,11 +65,34 @@ foreach point 2 10
   end
   wrdata recovery_dc_{$point}.dat iout forced
 
-  * RELEASE FROM 40 UA
+  * HELD AT TWICE FULL SCALE
+  * the earlier variant latched with the output at 34 to 37 uA, so the
+  * transient starts from the forced current that holds it at 40 uA
+  let held = -1
+  let k = 1
+  while k le 40
+    if (held lt 0) & (iout[k] ge 40u)
+      let held = 1e6*(forced[k - 1] + (40u - iout[k - 1])*(forced[k] - forced[k - 1])/(iout[k] - iout[k - 1]))
+    end
+    let k = k + 1
+  end
+  if held lt 0
+    echo "error: 40 uA forced into SOD at Ix = {$point} uA does not take the output to 40 uA"
+    quit 1
+  end
+  alter vlevel dc = $&held
   tran 2n 10u 0 5n
   let iout = i(vout)
-  let forced = 1u*(40 - abs(v(sweep) - 40))
+  let forced = 1u*v(level)*v(release)
   wrdata recovery_tran_{$point}.dat iout forced
+
+  * RELEASE FROM 40 UA
+  alter vlevel dc = 40
+  tran 2n 10u 0 5n
+  let iout = i(vout)
+  let forced = 1u*v(level)*v(release)
+  wrdata recovery_top_{$point}.dat iout forced
+  alter vlevel dc = 0
 end
 .endc
 .end

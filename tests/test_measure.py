@@ -232,7 +232,7 @@ def test_hysteresis_refuses_a_broken_sweep():
             measure.hysteresis(forced, values)
 
 
-def recovery_files(folder, gaps, returns):
+def recovery_files(folder, gaps, returns, tops=None):
     """Sweeps with a gap on the way down, and releases that relax with a given time constant."""
     for point, gap in gaps.items():
         normal = point * 2e-6
@@ -242,29 +242,47 @@ def recovery_files(folder, gaps, returns):
         down[-2] += gap * normal
         write(folder / f"recovery_dc_{point}.dat", ["v-sweep", "iout", "forced"],
               [[index, value, f] for index, (value, f) in enumerate(zip(up + down, forced))])
-        rows = []
-        for step in range(8001):
-            t = step * 1e-9
-            held = t < measure.RELEASE
-            iout = normal + 100e-6 * (1.0 if held else math.exp(-(t - measure.RELEASE) / returns[point]))
-            rows.append([t, iout, 40e-6 if held else 0.0])
-        write(folder / f"recovery_tran_{point}.dat", ["time", "iout", "forced"], rows)
+        level = (40e-6 - normal) / 2.5
+        for name, held_current, tau in (("tran", level, returns[point]), ("top", 40e-6, (tops or returns)[point])):
+            start = normal + 2.5 * held_current
+            rows = []
+            for step in range(8001):
+                t = step * 1e-9
+                held = t < measure.RELEASE
+                iout = normal + (start - normal) * (1.0 if held else math.exp(-(t - measure.RELEASE) / tau))
+                rows.append([t, iout, held_current if held else 0.0])
+            write(folder / f"recovery_{name}_{point}.dat", ["time", "iout", "forced"], rows)
 
 
 def test_recovery_reports_the_worse_point_in_either_order(tmp_path, capsys):
-    # 100 uA relaxes into 1 % of 4 uA after tau ln 2500, and into 1 % of 20 uA after tau ln 500
+    # from 40 uA the output relaxes into 1 % of 4 uA after tau ln 900, and into 1 % of 20 uA after tau ln 100;
+    # from the top (104 and 120 uA) after tau ln 2500 and tau ln 500
     cases = (
-        ({2: 0.01, 10: 0.03}, {2: 0.5e-6, 10: 0.2e-6}, 0.5 * math.log(2500)),
-        ({2: 0.03, 10: 0.01}, {2: 0.2e-6, 10: 0.5e-6}, 0.5 * math.log(500)),
+        ({2: 0.01, 10: 0.03}, {2: 0.5e-6, 10: 0.2e-6}, 0.5 * math.log(900), 0.5 * math.log(2500)),
+        ({2: 0.03, 10: 0.01}, {2: 0.2e-6, 10: 0.5e-6}, 0.5 * math.log(100), 0.5 * math.log(500)),
     )
-    for gaps, returns, slowest in cases:
+    for gaps, returns, slowest, slowest_top in cases:
         recovery_files(tmp_path, gaps, returns)
         assert measure.main(["recovery", "--dir", str(tmp_path)]) == 0
         lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(lines["hysteresis_pct"]) == pytest.approx(3.0, rel=1e-3)
         assert float(lines["return_us"]) == pytest.approx(slowest, abs=2e-3)
+        assert float(lines["return_top_us"]) == pytest.approx(slowest_top, abs=2e-3)
+        assert float(lines["held_ix2_ua"]) == pytest.approx(14.4, rel=1e-6)
         assert float(lines["normal_ix10_ua"]) == pytest.approx(20.0)
         assert float(lines["returned_ix2_ua"]) == pytest.approx(4.0)
+
+
+def test_recovery_fails_when_the_output_never_reaches_twice_full_scale(tmp_path, capsys):
+    recovery_files(tmp_path, {2: 0.0, 10: 0.0}, {2: 0.2e-6, 10: 0.2e-6})
+    path = tmp_path / "recovery_dc_2.dat"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[1] = f"{4e-6 + 0.5 * float(row[2]):.6e}"
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    assert measure.main(["recovery", "--dir", str(tmp_path)]) == 1
+    assert "never takes the output" in capsys.readouterr().err
 
 
 def test_recovery_fails_without_a_release(tmp_path, capsys):
@@ -280,7 +298,7 @@ def test_recovery_fails_when_the_forced_current_is_not_released(tmp_path, capsys
     lines = path.read_text().splitlines()
     rows = [line.split() for line in lines[1:]]
     for row in rows:
-        row[2] = "4.0e-05"
+        row[2] = "1.44e-05"
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     assert measure.main(["recovery", "--dir", str(tmp_path)]) == 1
     assert "released" in capsys.readouterr().err
