@@ -1,6 +1,8 @@
 # Calibration gain over the corners
 
-The calibration stops at the code where the output at X = Y = Iw meets the reference Iw(1 + 1/192). Any gain of the chain at that point other than one moves the code away from 16, by one code for about 1.04 % of output. With α(code) = (176 + code)/192 the chain calibrates to codes 14, 17 and 10 at tt, ss_cold and ff_hot, so ff_hot sits two codes below the 12 to 20 that we want, and its samples have less room downwards than the others.
+The figures in this note come from the core as first drawn, before its revision (schematic netlists).
+
+The calibration stops at the code where the output at X = Y = Iw meets the reference, Iw plus about Iw/190. Any gain of the chain at that point other than one moves the code away from 16, by one code for about 1.04 % of output. With α(code) = (176 + code)/192 the chain calibrates to codes 14, 17 and 10 at tt, ss_cold and ff_hot, so ff_hot sits two codes below the 12 to 20 that we want, and its samples have less room downwards than the others.
 
 | Corner | Code with (240 + code)/256 | Code with (176 + code)/192 |
 |---|---|---|
@@ -52,3 +54,5 @@ A bench-only copy of the core with those two cascodes gives, from operating poin
 | grid error without the cascodes (% of 20 uA) | 1.95 | 3.01 | 2.41 |
 
 Every code then lies within 16 ± 4. The grid error improves at ss_cold but grows at ff_hot, where (10, 10, 5) goes from +2.04 to +3.49 % of 20 uA. There the uncascoded legs had offset part of the loop's gain at high output, so the cascodes have to be made together with the squarer/divider's high-output work. The cascodes also need room at SG. In calibration at ss_cold SG is only 0.52 V, and at (10, 10, 5) and 1.71 V it falls to 0.2 to 0.3 V, so they work in triode there unless the feeders give up some of their voltage.
+
+The revised core tried these cascodes (the note Core revision: headroom, floating gate legs and supply path, attempt 4) and did not keep them, because SG leaves them no room at ss_cold. Its sum legs on SG and SD3 are still single uncascoded units, and in the last whole run it calibrates to codes 12, 17 and 7.

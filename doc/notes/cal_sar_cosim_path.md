@@ -24,8 +24,6 @@ The wrapper names the logic as `$ROOT/build/cal_sar.vvp`. We checked how signoff
 
 So `cal_sar` must stay out of `[library] cells` and be included by the deck or by `cells/putratio.spice`, and `make rtl` must run before any bench that co-simulates.
 
-A plain ngspice run from the project root does not understand `$ROOT`. The co-simulation test writes its own copy of the wrapper with `$ROOT` replaced by `.`, which keeps the path relative to the root and free of capitals. By hand:
+A plain ngspice run from the project root does not understand `$ROOT`. The co-simulation test writes its own copy of the wrapper with `$ROOT` replaced by `.`, which keeps the path relative to the root and free of capitals. A deck run from the root outside signoff can include the same copy, written with
 
     sed 's|\$ROOT|.|' cells/cal_sar.spice > build/cal_sar.spice
-
-and include that copy instead.

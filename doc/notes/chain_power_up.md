@@ -1,5 +1,7 @@
 # Chain transient failed at power-up
 
+The figures in this note come from the first cut, before the core was drawn (schematic netlists, 8/8 um loop devices, trim law (240 + code)/256).
+
 The chain testbench stopped at 0.12 us with "timestep too small" on the IWOK inverter of the W mirror.
 
 ## Cause

@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator decides, once per calibration bit, whether the product current steered into node C exceeds the reference sink (Iw plus Iw/192). Both currents come from cascoded mirror outputs outside the block, so C is a high-impedance node that integrates their difference.
+The comparator decides, once per calibration bit, whether the product current steered into node C exceeds the reference sink (Iw plus about Iw/190). Both currents come from cascoded mirror outputs outside the block, so C is a high-impedance node that integrates their difference.
 
 While HOLD is high, C and a matched dummy node are held at VMID. When HOLD falls, both are released and C integrates the net current for three clock cycles. STROBE then fires a StrongARM latch that reads C against the dummy, and an SR latch keeps the result on CMP until the next strobe. The dummy carries the same capacitance as C, so switch charge, kickback and any VMID movement reach both latch inputs alike.
 
@@ -9,7 +9,7 @@ While HOLD is high, C and a matched dummy node are held at VMID. When HOLD falls
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VMID | input | mid-rail reference from the bias block, a few hundred kΩ with MIM decoupling |
+| VMID | input | mid-rail reference from the bias block, two 60 kΩ poly resistors with 4 pF of MIM decoupling |
 | C | input | integrating node, where the product current meets the reference sink |
 | HOLD | logic input | high holds C and the dummy at VMID, the falling edge starts integration |
 | STROBE | logic input | high fires the latch, with HOLD still low |
@@ -28,7 +28,7 @@ HOLD and STROBE enter through kit inverters (`sky130_fd_sc_hd__inv_1`). The deci
 
 ## Results
 
-The decision testbench is `benches/comparator.sp`, run with `signoff sim signoff/putratio.toml comparator --corner CORNER`. C is fed by 5 uA against a sink of 5 uA minus, then plus, a quarter LSB, each source with 20 MΩ and 20 fF. VMID comes from a kit poly divider with a MIM capacitor in the testbench until the bias block is in this tree. The delay is from STROBE at 0.9 V to CMP at 0.9 V on the second decision.
+The decision testbench is `benches/comparator.sp`, run with `signoff sim signoff/putratio.toml comparator --corner CORNER`. C is fed by 5 uA against a sink of 5 uA minus, then plus, a quarter LSB, each source with 20 MΩ and 20 fF. VMID comes from the bias block. The delay is from STROBE at 0.9 V to CMP at 0.9 V on the second decision.
 
 | Corner | correct | delay_ns | idd_idle_ua |
 |---|---|---|---|
@@ -36,11 +36,11 @@ The decision testbench is `benches/comparator.sp`, run with `signoff sim signoff
 | ss_cold, 1.71 V, 0 °C | 2 | 1.59 | 0.009 |
 | ff_hot, 1.89 V, 85 °C | 2 | 0.85 | 0.017 |
 
-We also ran the same deck by hand at the crossings (ss at 1.71 V and 85 °C, ss at 1.89 V and 0 °C, ss at 1.89 V and 85 °C, ff at 1.71 V and 85 °C, ff at 1.71 V and 0 °C, ff at 1.89 V and 0 °C, tt at 1.71 V and 0 °C, tt at 1.89 V and 85 °C), keeping the resistor and capacitor corners of ss_cold and ff_hot. Every run gave 2 correct decisions with a delay of 0.8 to 1.5 ns. The crossings are not rows of the sign-off configuration.
+We also ran the same deck, outside the sign-off rows, at the crossings (ss at 1.71 V and 85 °C, ss at 1.89 V and 0 °C, ss at 1.89 V and 85 °C, ff at 1.71 V and 85 °C, ff at 1.71 V and 0 °C, ff at 1.89 V and 0 °C, tt at 1.71 V and 0 °C, tt at 1.89 V and 85 °C), keeping the resistor and capacitor corners of ss_cold and ff_hot. Every run gave 2 correct decisions with a delay of 0.8 to 1.5 ns. The crossings are not rows of the sign-off configuration.
 
 ### Offset
 
-We found the offset with a transient sweep outside the sign-off benches. The net current into C was ramped from −7 to +7 nA over 49 decisions, each with 200 ns hold, 300 ns integration and a 100 ns strobe. For every decision we took the integrated signal, V(C) − V(dummy) 1 ns before the strobe less its value 3.5 ns after release, and the offset is the signal where CMP changes. The step between decisions is 0.7 to 0.8 mV, so each threshold is known to ±0.4 mV. Sweeps in both directions agreed within 0.2 mV.
+We found the offset with a transient sweep outside the sign-off benches. This sweep, the mismatch runs and the supply-current runs below date from before the decision testbench took VMID from the bias block, and the comparator cell is unchanged since. The net current into C was ramped from −7 to +7 nA over 49 decisions, each with 200 ns hold, 300 ns integration and a 100 ns strobe. For every decision we took the integrated signal, V(C) − V(dummy) 1 ns before the strobe less its value 3.5 ns after release, and the offset is the signal where CMP changes. The step between decisions is 0.7 to 0.8 mV, so each threshold is known to ±0.4 mV. Sweeps in both directions agreed within 0.2 mV.
 
 Mismatch used the kit's mismatch models with seeds 1 to 20, the same seeds at each corner.
 
@@ -72,7 +72,6 @@ Idle is leakage, averaged over hold and integration in the decision testbench. T
 
 ## Open items
 
-- The dummy's 41 fF stands in for the drain capacitance of the output mirror and W mirror cascodes. It must be set again from those blocks once they exist, preferably with replicas of their drains rather than MIM.
-- The decision testbench takes VMID from its own divider. It should use the bias block when that is in the tree.
+- The dummy's 41 fF stands in for the drain capacitance of the output mirror and W mirror cascodes. It has not been set again from those blocks, and replicas of their drains would serve better than MIM.
 - The hold switches carry the whole net current while the chain settles after each trim step. How far C and VMID move then is for the chain testbench to show.
 - The offset sweep and the mismatch runs are not in CI. Nothing here is extracted or laid out.

@@ -1,5 +1,7 @@
 # Core layout and supply ripple
 
+The figures in this note come from the revised core before the squarer/divider zero was sized on its extraction, with a 42 um X capacitor, a 1.5/1 um pfet and the geometric-mean X capacitor at 50 um.
+
 The drawn core is one stack of device tiers under a block of the four compensation capacitors. A vertical corridor runs up the middle of the stack and holds no device. Every array whose row is wider than one side of the corridor is parted about it, half on each side, with a dummy added at each new end, so the common-centroid pattern keeps its centre in the corridor. The loop row sits at the bottom.
 
 Each loop's two feeders form one array when the loops' feeders differ in size, as they do now (64/1 um for the geometric-mean loop, 16/1 um for the squarer/divider). Feeders of one size are interleaved as G S S G. A lone device, such as the cascode under GG or the triode resistor, stands in a row of three with a dummy at each end, and such a row is never parted.
@@ -54,7 +56,7 @@ In the last row the spine was first narrowed until the outer VDD lanes vanished,
 
 ## Results
 
-These are from the revised core as now drawn (`make layout`, which passes `signoff run signoff/core.toml`), with `signoff sim signoff/putratio.toml supply --corner C` and `ripple --corner C`, and `--schematic` for the schematic columns.
+These are from the revised core as drawn then (`make layout`, which passed `signoff run signoff/core.toml`), with `signoff sim signoff/putratio.toml supply --corner C` and `ripple --corner C`, and `--schematic` for the schematic columns.
 
 | Corner | supply, schematic (uA/V) | supply, extracted (uA/V) | ripple, schematic (%) | ripple, extracted (%) |
 |---|---|---|---|---|
@@ -97,4 +99,4 @@ Two layout variants did not close the gap:
 
 ## What remains
 
-The squarer/divider margin at ff_hot needs about 6 deg more with the wiring as drawn. That has to come from the compensation (the resistor or the X capacitor) set against the extracted core, since neither layout variant above moved it by more than 1.5 deg there. SG is still the following node with most capacitance to quiet nodes (7.5 fF), then GG (4.7 fF) and SD3 (4.1 fF). Before the revision, moving all of that onto VDD and dropping the capacitance from VDD to quiet nodes gained 0.36 uA/V at tt in a bench-only copy. The supply and ripple rows are missed on the schematic too.
+The squarer/divider margin at ff_hot needed about 6 deg more with the wiring as drawn. That had to come from the compensation (the resistor or the X capacitor) set against the extracted core, since neither layout variant above moved it by more than 1.5 deg there. It came from a 48 um X capacitor with a 1.5/1.4 um pfet (the note Core revision: headroom, floating gate legs and supply path, attempt 6). SG is still the following node with most capacitance to quiet nodes (7.5 fF), then GG (4.7 fF) and SD3 (4.1 fF). Before the revision, moving all of that onto VDD and dropping the capacitance from VDD to quiet nodes gained 0.36 uA/V at tt in a bench-only copy. The supply and ripple rows are missed on the schematic too.

@@ -26,7 +26,7 @@ All four feeders 64/1 um, the VB replica 3.25/8 and the VBS replica 6/8 um, one 
 Not kept. A lower VCN starves the squarer/divider output generator, and its positive loop then has a second stable state.
 
 ## Attempt 2: the geometric-mean side alone (kept)
-Feeders 64/1 and VB replica 3.25/8 on the geometric-mean loop only, the cascode under GG on the existing VCN, the squarer/divider as before. With the wider trim law of `trim_dac.md`:
+Feeders 64/1 and VB replica 3.25/8 on the geometric-mean loop only, the cascode under GG on the existing VCN, the squarer/divider as before. With the wider trim law of the document Trim DAC:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -73,7 +73,7 @@ On attempt 1, with ideal resistors as a first look:
 A series zero on SDX sets the squarer/divider margin, while the 1 MHz peak does not follow the margin. Rippled one block at a time the bias and the core each move the output by 34 to 36 uA/V at 1 MHz and cancel to 4.7, so the peak is the residue of the bias lines and the loops not following VDD alike.
 
 ## Attempt 5: squarer/divider compensation with the geometric-mean changes
-The squarer/divider X capacitor became 42 um in series with a triode pfet of about 12 kΩ (`sd_compensation.md`). Together with attempts 2 and 3:
+The squarer/divider X capacitor became 42 um in series with a triode pfet of about 12 kΩ (the note Squarer/divider follower compensation). Together with attempts 2 and 3:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The squarer/divider X capacitor became 42 um in series with a triode pfet of abo
 | ripple (% p-p) | 2.43 | 2.71 | 2.08 |
 | step settling (us) | 1.19 | 1.18 | 1.25 |
 
-The 1 MHz peak is gone, so the ripple now follows the floor, which attempt 2's GG cascode raises (T1 in the review table).
+The 1 MHz peak is gone, so the ripple now follows the floor, which attempt 2's GG cascode raises (case T1 of the design review).
 
 ## Trial: a low cascode bias for GG alone
 A second diode (the VCN diode with W of 1.5, 2 and 3 um instead of 0.5 um) gated only the GG cascode, so that it saturates. The floor stayed at 2.77 to 3.5 uA/V and the sinks on GG fell into triode, which raised the squarer/divider's input: codes 5, 0 and 0 at tt and grid errors of 11, 32 and 96 % FS. The sinks on GG must sit at the drain voltage of the diodes they copy, so a cascode there needs every core cascode moved down together, which attempt 1 showed the squarer/divider does not survive. Not kept.

@@ -43,7 +43,7 @@ Every block works at all four crossings.
 
 ## Misses and what was done
 
-- **Geometric-mean phase margin at ff_hot_lv.** The first run read 58.6 deg, at the X follower at (1, 10) from its closed-loop fit. The X capacitor went from 50 to 60 um (`core_revision.md`, attempt 7), which gives 62.6 deg there and keeps the step at ss_cold at 1.12 us. Mended; the case stays in `make crossings`.
+- **Geometric-mean phase margin at ff_hot_lv.** The first run read 58.6 deg, at the X follower at (1, 10) from its closed-loop fit. The X capacitor went from 50 to 60 um (the note Core revision: headroom, floating gate legs and supply path, attempt 7), which gives 62.6 deg there and keeps the step at ss_cold at 1.12 us. Mended; the case stays in `make crossings`.
 - **Supply ripple.** Missed at three of the four crossings, as at the sign-off corners, and pending there. The worst is ss_cold_rc_low (3.07 %), where the low supply and the low passives meet. Before the input steering switches were widened it read 12.0 % there.
 - **Step settling at ff_hot_rc_high.** 1.44 us, inside 1.5 us although the row names ss_cold alone. High capacitors slow the M3 follower; the figure was 1.55 us before the squarer/divider compensation changed.
 - **Supply margin at ss_cold_rc_low.** 55 mV, the same as ss_cold, so the passives do not move it.

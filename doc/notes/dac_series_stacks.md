@@ -1,5 +1,7 @@
 # Series stacks of the trim DAC unit
 
+The figures in this note come from the trim DAC as first built, with the law (240 + code)/256, w=4 l=4 units and no cascodes (schematic netlists).
+
 We first made the legs below one unit by stacking unit devices in series (2, 4 and 8 deep for 1/2, 1/4 and 1/8 of a unit), with a common n-well at VDD. In the kit models these stacks do not divide by n. A DC sweep of pfet_01v8 w=4 l=4 at tt gave:
 
 | Current in one unit | 2-deep stack | 8-deep stack |

@@ -1,5 +1,7 @@
 # Loop headroom at ff_hot
 
+The figures in this note come from a schematic revision with 8/8 um loop devices, before the core was drawn.
+
 The headroom testbench gives −21 mV at ff_hot with the 8/8 loop devices, against the 50 mV that the row asks for (212 mV at tt, 176 mV at ss_cold). The smallest margins are My in the geometric-mean loop at (1, 10) and M3 in the squarer/divider at (10, 1).
 
 Operating point of the geometric-mean My at (1, 10), Iw = 5 uA (schematic):
@@ -11,4 +13,4 @@ Operating point of the geometric-mean My at (1, 10), Iw = 5 uA (schematic):
 
 At ff and 85 °C the feeders' VSG falls, so the follower drains DX and DY rise by about 0.2 V, while the loop sources P and Q rise by only 0.04 to 0.06 V. At the same time the saturation voltage of the loop device at 11 uA grows by 0.1 V. The replica moves VB up by 0.17 V but cannot recover the drain side, since DX and DY are set by the feeders and not by VB.
 
-Fix: a larger loop W/L lowers the saturation voltage at 10 uA. With 10/8 loop devices and a 2.5/8 replica the ff_hot margin is +63 mV, and with 12/8 and 3/8 it is +115 mV (see Loop device size). The change is not yet in the cells, because the loop size also moves the grid error and the phase margins and is chosen in the corner work.
+Fix: a larger loop W/L lowers the saturation voltage at 10 uA. With 10/8 loop devices and a 2.5/8 replica the ff_hot margin is +63 mV, and with 12/8 and 3/8 it is +115 mV (the note Loop device size). Because the loop size also moves the grid error and the phase margins, it was chosen in the corner work, which put 10/8 um loop devices into the cells (the note Static error at the slow and fast corners, attempt 5). The VB replica is now 3.25/8 um, for the wide geometric-mean feeders.

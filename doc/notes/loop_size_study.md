@@ -1,6 +1,6 @@
 # Loop device size
 
-These runs were made on the revision before the long standing-current sinks, the squarer/divider's own gate bias VBS and the 16/1 um feeders (see `static_error_corners.md`), so "present" below means that revision.
+The figures in this note come from a schematic revision with 8/8 um loop devices, before the long standing-current sinks, the squarer/divider's own gate bias VBS and the 16/1 um feeders (the note Static error at the slow and fast corners), so "present" below means that revision.
 
 Both translinear loops use one pfet_01v8_lvt size, each device in its own n-well with source tied to bulk. The loop gate bias VB comes from an lvt replica in the bias block at a quarter of the loop W/L, and every loop device carries a standing current from an nfet sink (l = 4) gated from the bias reference. We compared loop sizes around W/L = 1 and retuned the two standing currents for each size at tt. The replica was scaled with every size, at the loop's own L, to keep its quarter W/L. Every other device was left as it is.
 
@@ -58,7 +58,7 @@ Chain and headroom testbenches, with the standing currents tuned at tt:
 - At tt every size from W/L 0.8 to 1.5 lands between 1.8 and 2.0 % FS once its standing currents are retuned. No size beats the present design at tt by more than 0.1 % FS, which is a quarter of a trim LSB at (10, 5).
 - The tt figure is a trade between (10, 5), which is negative, and (1, 10), which is positive. More GM standing current raises (1, 10) about four times faster than (10, 5), and the SD standing current mainly sets (10, 10).
 - The trade comes from an X/Y asymmetry of the geometric-mean loop that no size removed, 12/12 included. With the retuned 8/8, Iz is 6.93 uA at (10, 5) and 7.01 uA at (5, 10). Node G moves from 0.33 V at (1, 10) to 0.66 V at (10, 1) while D3 stays between 0.65 and 0.71 V, and the uncascoded copies on G then differ from their counterparts on D3 by up to 1 % (the Iz/2 copy) and 2 % (the standing-current sink). This is a likely contributor and is left to the loop's own work.
-- A larger W/L helps strongly at the corners. 10/8 roughly halves the ss_cold error and cuts the ff_hot error by a quarter against the present design, and it brings the ff_hot headroom from −21 to +63 mV (see Loop headroom at ff_hot). 12/8 continues the trend.
+- A larger W/L helps strongly at the corners. 10/8 roughly halves the ss_cold error and cuts the ff_hot error by a quarter against the present design, and it brings the ff_hot headroom from −21 to +63 mV (the note Loop headroom at ff_hot). 12/8 continues the trend.
 - A smaller W/L loses headroom (96 mV at 6/8, 130 mV at 8/10). Its SD loop also wants less standing current. 8/10 balances near the minimum sink width, but 6/8 wants less than a 0.42 um sink gives at l = 4, so its (10, 10) point cannot be balanced by width alone.
 - The GM phase margin is 70.0 deg at 6/8, 67.0 at 8/8, 64.8 at 10/8, 63.3 at 12/8, 60.3 at 8/10 and 40.4 at 12/12, so longer loop devices cost more margin than wider ones.
 - The SD phase margin misses 60 deg for every size tried, the present design included (44 to 50 deg). Its worst point is the SD X follower at (10, 10) with Iw = 5 uA, where the opened loop shows a negative DC gain (−934 in the present design), so the figure there is not a conventional margin. We did not pursue it in this study.
@@ -69,3 +69,5 @@ Chain and headroom testbenches, with the standing currents tuned at tt:
 By the tt grid error alone, 8/8 with sinks of 1.15 and 0.65 um (1.32 and 0.72 uA) is best, at 1.79 against 1.89 % FS. The gain is within a quarter LSB, and this pair is worse than the present one at ss_cold (5.26 against 4.78 % FS).
 
 10/8 with a 2.5/8 replica and sinks of 1.25 and 0.75 um (1.46 and 0.83 uA) is the best size overall. It ties the present design at tt (1.86 % FS), gives much lower errors at both corners, raises the headroom at every corner (+63 mV at ff_hot, where 8/8 fails), and costs 2 deg of GM phase margin (64.8 deg). It does not clearly beat 8/8 at tt, so the cells stay at 8/8 with 1.0 and 0.6 um sinks for now. 10/8 is the size we propose for the corner work, where the standing currents will need retuning across corners as well.
+
+The corner work took 10/8 um with a 2.5/8 um replica (the note Static error at the slow and fast corners, attempt 5). The present core keeps 10/8 um loop devices with sinks of 3.75/16 and 2.8/16 um, and its VB replica is 3.25/8 um.

@@ -1,5 +1,7 @@
 # Loop stability of the followers
 
+The results in this note come from the core as first drawn, before its revision, with the squarer/divider X capacitor at 70 um and no series resistor (schematic netlists).
+
 Each translinear loop holds two flipped-voltage followers. A follower's drain (GDX, GDY, SDX, SD3) drives the gate of a pfet feeder that supplies the loop's source node, and a MIM capacitor from the drain to VDD sets the dominant pole. The top level keeps an inner subcircuit, `putratio_open`, in which each drain and its feeder gate are separate ports (GDX/FGX, GDY/FGY, SDX/FSX, SD3/FSQ), and `putratio` ties them. The `stability` testbench instantiates `putratio_open`, so it always runs the netlist that every other bench runs.
 
 ## Method
@@ -19,11 +21,11 @@ The testbench prints the worst valid reading of each loop as `gm_pm_deg` and `sd
 
 Where both readings are valid and the pair fits within 0.15, they agree within 4.6° at every corner (26 loops at tt, 25 at ss_cold, 23 at ff_hot). Where the loop is nearly first order (SD3 with 90° or more), the closed-loop response reaches −90° only through far poles, and the pair fit is refused or reads low. Such points keep their open-loop reading.
 
-At (10, 10, 5) the opened SDX circuit has one right-half-plane pole at every corner (DC return ratio −1551 at tt), and at ff_hot also at (1, 10, 5), (10, 1, 5) and (10, 10, 10). The squarer/divider's own positive loop exceeds unity when P is left free (Follower loops oscillated, Open point). There only the closed-loop reading stands. Its response carries a zero below the natural frequency, and the pure pair charges that zero's overshoot to the damping. This is the conservative reading, and it matches what the loop does. A 1 mV step in the SDX probe at tt gave 35 % overshoot, which a pair of ζ ≈ 0.32 would give.
+At (10, 10, 5) the opened SDX circuit has one right-half-plane pole at every corner (DC return ratio −1551 at tt), and at ff_hot also at (1, 10, 5), (10, 1, 5) and (10, 10, 10). The squarer/divider's own positive loop exceeds unity when P is left free (the note Follower loops oscillated, section Open point). There only the closed-loop reading stands. Its response carries a zero below the natural frequency, and the pure pair charges that zero's overshoot to the damping. This is the conservative reading, and it matches what the loop does. A 1 mV step in the SDX probe at tt gave 35 % overshoot, which a pair of ζ ≈ 0.32 would give.
 
 ## Results
 
-Schematic netlists, `signoff sim signoff/putratio.toml stability`, with the X capacitor of the squarer/divider at 70 × 70 um and no series resistor. The note "Squarer/divider follower compensation" has the figures of the present compensation.
+Schematic netlists, `signoff sim signoff/putratio.toml stability`, with the X capacitor of the squarer/divider at 70 × 70 um and no series resistor. The method above is that of the present testbench. The present compensation, a 48 um X capacitor in series with a 1.5/1.4 um triode pfet, was set in the note Squarer/divider follower compensation and the note Core revision: headroom, floating gate legs and supply path (attempt 6).
 
 | Corner | gm_pm_deg | sd_pm_deg | worst GM point | worst SD point | method spread (deg) |
 |---|---|---|---|---|---|

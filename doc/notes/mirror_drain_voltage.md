@@ -1,5 +1,7 @@
 # Input mirror copies off by current
 
+The figures in this note come from the first cut, before the core was drawn (schematic netlists, 8/8 um loop devices, trim law (240 + code)/256).
+
 With the first input mirrors the geometric-mean loop gave Iz 1.4 % low at (1, 1) and 8 % low at (10, 10), although equal inputs are exact for the loop itself.
 
 ## Cause

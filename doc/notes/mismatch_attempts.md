@@ -33,7 +33,7 @@ The bigger mirrors put about 10 pF of gate on IW, which only the late-IW recalib
 The whole sign-off run gave a mean of +0.6 % and a three-sigma band of -6.0 to +7.3 % of reading after trim (sigma 2.2 %), and -23.2 to +23.0 % before trim. The next candidates are a calibration-mode Iw copy that shares the pins' mirror units, and less gain in the squarer/divider's own positive loop.
 
 ## Attempt 3: a trim span sized to the spread, and the revised core
-The trim law became α(code) = (176 + code)/192 (±8 % of Iz, `trim_dac.md`) and the core was revised (`core_revision.md`). The last whole sign-off run of 2026-12-24 (core extracted, other blocks schematic, 30 fixed-seed samples at tt) gave:
+The trim law became α(code) = (176 + code)/192 (±8 % of Iz, the document Trim DAC) and the core was revised (the note Core revision: headroom, floating gate legs and supply path). The last whole sign-off run of 2026-12-24 (core extracted, other blocks schematic, 30 fixed-seed samples at tt) gave:
 
 | Figure | Value |
 |---|---|
@@ -42,7 +42,7 @@ The trim law became α(code) = (176 + code)/192 (±8 % of Iz, `trim_dac.md`) and
 | after trim, three-sigma band | -3.28 to +9.27 % |
 | final codes | 0 to 27, three samples at code 0 |
 
-An earlier whole run of the same day, before the geometric-mean X capacitor went from 50 to 60 um, gave +3.65 ± 1.37 % with one sample at code 0. The samples at code 0 carry the tail (+5.9 and +7.5 % of reading), because the nominal code at tt is 12, so the span below it is 12 codes against 19 above. The rest spread within the budget. What remains is the nominal error at (10, 2, 5), about +3 % of a 4 uA reading (0.6 % FS), which the grid row allows but this row, in % of reading, does not, and the centring of the nominal code. Both point to the square-law departure at unequal inputs and the legs on SG and SD3 (`cal_gain_corners.md`), not to matching.
+An earlier whole run of the same day, before the geometric-mean X capacitor went from 50 to 60 um, gave +3.65 ± 1.37 % with one sample at code 0. The samples at code 0 carry the tail (+5.9 and +7.5 % of reading), because the nominal code at tt is 12, so the span below it is 12 codes against 19 above. The rest spread within the budget. What remains is the nominal error at (10, 2, 5), about +3 % of a 4 uA reading (0.6 % FS), which the grid row allows but this row, in % of reading, does not, and the centring of the nominal code. Both point to the square-law departure at unequal inputs and the legs on SG and SD3 (the note Calibration gain over the corners), not to matching.
 
 ## Settled window
-The after-trim figures above were read 0.75 to 1.15 us after calibration ended, while the output was still settling (`mismatch_settling.md`), and every one of them is biased up by about 2 % of reading. With the window moved to 3.5 us after the end of calibration, the whole run of 2026-12-24 at commit 99b1188 gives a mean of +0.52 % and a sigma of 2.14 % of reading after trim, a three-sigma band of -5.90 to +6.95 %, and 8.68 % before trim, with three samples at code 0. The nominal error at (10, 2, 5) is +0.45 % of reading, so neither the mean nor the code-0 tail of attempt 3 came from the square law. What is left is the spread itself, three times what the row allows. The model's mismatch part (`model.md`) puts the largest first-order shares after trim on the single X quarter legs into the sums, the W replica legs, the folded calibration copies and the comparator reference, which is where a next attempt would add area.
+The after-trim figures above were read 0.75 to 1.15 us after calibration ended, while the output was still settling (the note Mismatch testbench read the output before it settled), and every one of them is biased up by about 2 % of reading. With the window moved to 3.5 us after the end of calibration, the whole run of 2026-12-24 at commit 99b1188 gives a mean of +0.52 % and a sigma of 2.14 % of reading after trim, a three-sigma band of -5.90 to +6.95 %, and 8.68 % before trim, with three samples at code 0. The nominal error at (10, 2, 5) is +0.45 % of reading, so neither the mean nor the code-0 tail of attempt 3 came from the square law. What is left is the spread itself, three times what the row allows. The model's mismatch part (the note Model of error, mismatch and noise) puts the largest first-order shares after trim on the single X quarter legs into the sums, the W replica legs, the folded calibration copies and the comparator reference, which is where a next attempt would add area.

@@ -31,14 +31,14 @@ Whole run `signoff run signoff/putratio.toml` of 2026-12-24 at commit 99b1188, c
 | mismatch after trim, mean and σ (% of reading) | 0.22, 1.96 | 3.63, 2.13 | −2.53, 2.17 |
 | noise, model / .noise (nA rms) | 13.8 / 13.9 | 13.6 / 13.6 | 13.9 / 14.0 |
 
-The transistor mismatch testbench at tt (30 samples) gives σ 8.68 % before and 2.14 % after trim, against the model's 8.36 and 1.96 %, and a mean after trim of +0.52 % against the model's 0.22 %. The comparison first showed the testbench reading its after-trim window before the output had settled (`mismatch_settling.md`). The largest first-order shares after trim at tt are the X quarter legs into the sums (0.52 % each), the W replica legs and the folded calibration copies (0.31 to 0.46 % each) and the comparator reference (0.33 %), so the after-trim spread comes from what differs between the calibration point and (10, 2, 5).
+The transistor mismatch testbench at tt (30 samples) gives σ 8.68 % before and 2.14 % after trim, against the model's 8.36 and 1.96 %, and a mean after trim of +0.52 % against the model's 0.22 %. The comparison first showed the testbench reading its after-trim window before the output had settled (the note Mismatch testbench read the output before it settled). The largest first-order shares after trim at tt are the X quarter legs into the sums (0.52 % each), the W replica legs and the folded calibration copies (0.31 to 0.46 % each) and the comparator reference (0.33 %), so the after-trim spread comes from what differs between the calibration point and (10, 2, 5).
 
 ## Attempts on the agreement
-- Attempt 1, the loop fit of the previous revision (standing current, gain and offset per loop, hand-written Levenberg-Marquardt, ideal mirrors outside the core): 0.19, 0.83 and 0.09 % FS at tt, ss_cold and ff_hot on the extracted core. At ss_cold the model calibrated one code below the transistors.
+- Attempt 1, the loop fit of the previous revision (standing current, gain and offset per loop, a Levenberg-Marquardt solver of the project's own, ideal mirrors outside the core): 0.19, 0.83 and 0.09 % FS at tt, ss_cold and ff_hot on the extracted core. At ss_cold the model calibrated one code below the transistors.
 - Attempt 2, drain-voltage tables, measured legs and chain blocks, with the standing current and the offset of each loop both fitted: 0.04, 0.15 and 0.39 % FS, but the largest pointwise difference at tt was 0.68 % FS. The fit had moved the squarer/divider's standing current to 1.24 uA against 0.99 uA measured on its sinks, which left every loop device 6 to 22 mV off its own law.
 - Attempt 3, standing currents from the sink tables, the offset as the only loop parameter, a second degradation term (θ₂) and a finer VSD table: the table above. The four-parameter law had left up to 0.5 mV of structured error on single devices, about 15 nA of Iz at (10, 10). With θ₂ the law fits to 0.01 mV rms, and each loop device in the block runs lies within 0.4 mV of its law at its measured current and drain voltage.
 
-The agreement is met at every corner. The fitted θ is negative at every corner and θ₂ positive, so the polynomial takes up the shape of the interpolation through moderate inversion rather than standing for mobility alone. `scipy.optimize.least_squares` gives the same fit as the earlier hand-written Levenberg-Marquardt on the four-parameter law (0.199, 0.183 and 0.232 mV rms on the same sweeps), so it replaced it.
+The agreement is met at every corner. The fitted θ is negative at every corner and θ₂ positive, so the polynomial takes up the shape of the interpolation through moderate inversion rather than standing for mobility alone. `scipy.optimize.least_squares` gives the same fit as the earlier Levenberg-Marquardt solver on the four-parameter law (0.199, 0.183 and 0.232 mV rms on the same sweeps), so it replaced it.
 
 ## Noise estimate
 A first estimate shaped every source ahead of the squarer/divider by the geometric-mean block's response from XIN to IZ as well. That response peaks by 1.4 at 300 kHz and 2.6 at 1 MHz through the quarter legs that carry the input straight into the sums, which the loop's own devices do not share, and the estimate read 16.7 nA at tt against 13.9 nA from `.noise`, with every geometric-mean source about 1.5 times its `.noise` share. A feeder taken as entering its loop above the loop's own bandwidth read 5.8 nA against 0.6 nA. With the geometric-mean loop flat and the follower's loop gain on the feeders, the estimate is within 1 % of `.noise` at every corner. Source by source at tt it lies within 12 % of the device contributions that `.noise` reports, except the X input diode units (0.97 against 1.29 nA), the half-scale output copy (2.28 against 2.60 nA) and the geometric-mean feeders (0.53 and 0.26 nA against 0.79 and 0.22 nA).

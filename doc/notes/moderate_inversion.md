@@ -1,5 +1,7 @@
 # Square-law departure at unequal inputs
 
+The figures in this note come from the first cut, before the core was drawn (schematic netlists, 8/8 um loop devices, trim law (240 + code)/256).
+
 The geometric-mean loop with pfet_01v8_lvt 8/8 um devices and ideal current sinks gave Iz 20 % low at Ix = 1, Iy = 10 uA (tt), and the squarer/divider gave Iout 21 % high at Iy'/Ix' = 4. In the whole chain this made the grid error 11.9 % of full scale at (10, 10, 5), with the gain set at (5, 5, 5).
 
 ## Cause
@@ -15,4 +17,4 @@ Every loop device carries a standing current I0 on top of its signal current: th
 | 1.25 uA | 0.75 uA | 1.8 |
 | 2.0 uA | 2.0 uA | 8.4 |
 
-The cells first used 1.25 and 0.75 uA nominal, made as half and 0.3 of a bias unit; with the transistor sinks the chain testbench gave 1.89 % of full scale at tt after calibration (schematic). For matching the sinks later became long devices (3/16 and 2.2/16 um) carrying about 1.1 and 0.75 uA, and the squarer/divider got its own gate bias; the corner figures that followed are in `static_error_corners.md`. I0 comes from IBIAS, so it does not track the inversion level over corners.
+The cells first used 1.25 and 0.75 uA nominal, made as half and 0.3 of a bias unit; with the transistor sinks the chain testbench gave 1.89 % of full scale at tt after calibration (schematic). For matching the sinks later became long devices, and the squarer/divider got its own gate bias. With the 10/8 um loop devices the sinks are 3.75/16 and 2.8/16 um, carrying about 1.4 and 1.0 uA. The corner figures that followed are in the note Static error at the slow and fast corners. I0 comes from IBIAS, so it does not track the inversion level over corners.

@@ -1,20 +1,22 @@
 # Squarer/divider follower compensation
 
+The figures in this note come from the core as first drawn, before its revision (16/1 um geometric-mean feeders, no cascode under GG), on schematic netlists and on that core's extraction.
+
 The squarer/divider holds two flipped-voltage followers. The X follower has its high-impedance drain at SDX and feeds P through XSFP, and the M3 follower has its drain at SD3 and feeds Q through XSFQ. Each drain carries a MIM capacitor to VDD, like the feeder sources. The output generator feeds the My current back into both sums, so the loop has positive feedback of its own, and at (10, 10, 5) the X follower, opened alone, leaves a right-half-plane pole. There the margin is read from the closed loop only.
 
 With the X capacitor at 70 × 70 um (about 10 pF) and no resistor, the X follower at (10, 10, 5) read 40.2° at tt, 44.4° at ss_cold and 38.1° at ff_hot, against 60. We wanted 60° at every point and corner without giving up the step settling, and with the supply peak held within 2 dB of the floor.
 
 ## Compensation
 
-We put a resistor in series with a smaller X capacitor. The zero it adds sits near 3.3 MHz at tt, close to the X follower's crossover. The M3 capacitor and both feeders are unchanged.
+We put a resistor in series with a smaller X capacitor. With the sizes first kept, 42 um and l = 1.15 um, its zero sat near 3.3 MHz at tt, close to the X follower's crossover. The M3 capacitor and both feeders are unchanged. The table gives the sizes in the core now, which were set on the revised core's extraction (section Extracted core).
 
 | Device | Nets | Model | Size | Value |
 |---|---|---|---|---|
-| XSCX | SDX, SDXC | sky130_fd_pr__cap_mim_m3_1 | 42 × 42 um | about 3.6 pF |
-| XSRX | SDXC (drain), VSS (gate), VDD (source and bulk) | sky130_fd_pr__pfet_01v8 | w = 1.5 um, l = 1.15 um | 13.4 kΩ at tt, 15.2 at ss_cold, 12.6 at ff_hot |
+| XSCX | SDX, SDXC | sky130_fd_pr__cap_mim_m3_1 | 48 × 48 um | about 4.6 pF |
+| XSRX | SDXC (drain), VSS (gate), VDD (source and bulk) | sky130_fd_pr__pfet_01v8 | w = 1.5 um, l = 1.4 um | about 16 kΩ at tt, 15 to 19 kΩ over the corners |
 | XSC3 | SD3, VDD | sky130_fd_pr__cap_mim_m3_1 | 50 × 50 um | about 5.0 pF, unchanged |
 
-The resistor is a pfet in triode with its gate at VSS and its source at VDD. It carries no DC current, so both its source and drain sit at VDD and its gate sees the whole supply. Its channel resistance then moves by −6 % to +14 % over the corners, less than the high-resistance poly (−12 % to +10 %), because the fast corner is also the hot one. It needs no new device kind in the layout script, which draws it as an array of one unit between two dummies, in its own n-well at VDD. A poly resistor works as well (sky130_fd_pr__res_high_po_0p35, l = 12.6 um, about 13.5 kΩ at tt, substrate at VSS), with the figures in the poly table below, but the layout script has no generator for it yet.
+The resistor is a pfet in triode with its gate at VSS and its source at VDD. It carries no DC current, so both its source and drain sit at VDD and its gate sees the whole supply. At l = 1.15 um its channel resistance moves by −6 % to +14 % over the corners (13.4 kΩ at tt, 15.2 at ss_cold, 12.6 at ff_hot), less than the high-resistance poly (−12 % to +10 %), because the fast corner is also the hot one. It needs no new device kind in the layout script, which draws it as an array of one unit between two dummies, in its own n-well at VDD. A poly resistor works as well (sky130_fd_pr__res_high_po_0p35, l = 12.6 um, about 13.5 kΩ at tt, substrate at VSS), with the figures in the poly table below, but the layout script has no generator for it yet.
 
 ## Figures
 
@@ -162,7 +164,7 @@ Triode pfet, sky130_fd_pr__pfet_01v8, gate at VSS, source and bulk at VDD, on th
 | 42 | 1.5/1 | 11.7, 13.4, 10.9 | 77.8, 78.3, 67.9 | 1.23 | 1.49, 4.20, 1.18 |
 | 42 | 1.5/1.15 | 13.4, 15.2, 12.6 | 78.7, 75.3, 71.4* | 1.22 | 1.51, 4.23, 1.21 |
 
-We kept 1.5/1.15. With the extracted core, 1.5/1 read only 61.4° at ff_hot, and 1.5/1.3 lost margin at tt (Extracted core, below).
+On this core we kept 1.5/1.15. On its extraction 1.5/1 read only 61.4° at ff_hot, and 1.5/1.3 lost margin at tt (section Extracted core).
 
 ### Corner crossings
 
@@ -190,12 +192,14 @@ The core drawn by the layout script and extracted with its capacitances, `make l
 
 The extraction costs the X follower about 7° at tt and ff_hot and raises the supply peak at every corner. The worst points are (10, 1, 5) at tt, where the closed-loop pair reads 71.8° against 87.2° on the cut, and (10, 10, 5) at ss_cold and ff_hot. gm_pm_deg reads 71.8, 73.3 and 70.1.
 
+On the extraction of the revised core (64/1 um geometric-mean feeders, the cascode under GG, the layout redrawn for them), 42 um with l = 1.15 um read only 57.0° at ff_hot. A 48 um capacitor with l = 1.4 um read 62.4° there and settled in 1.08 us at ss_cold, slightly ahead of l = 1.15 um on both, and it was kept (the note Core revision: headroom, floating gate legs and supply path, attempt 6). The whole run's margins are in the README's results table.
+
 ## Reading the X follower
 
 With a series resistor the X follower's closed-loop response carries the zero, and at (10, 10, 5) with the 70 um capacitor and 5 kΩ it is no pure pair (0.57 rms misfit). The stability testbench now falls back to the poles of a rational fit where the opened cut is not valid and no pure pair fits, and reads real poles as the bound of ζ = 1. The method is in the note "Loop stability of the followers", section Method. That earlier case now reads 67.7° from a pair at 0.77 MHz with ζ of 0.75. It is not a real-pole loop: a zero at 0.52 MHz lifts the closed-loop response by 2.4 dB near 0.63 MHz. A response with more structure than five poles can follow, or with a right-half-plane pole, still fails the run.
 
 ## Open points
 
-- The supply peak at ss_cold stays at 4.2 dB over the floor (4.6 uA/V), against 2 dB. Meeting it here would cost the step about 0.5 us, so it waits for the ripple to be cut upstream of the squarer/divider.
-- With the extracted core the worst margin is 64.6° at ff_hot, at (10, 10, 5), and the supply peak is 5.3 to 5.7 dB at every corner.
+- On this core the supply peak at ss_cold stays at 4.2 dB over the floor (4.6 uA/V), against 2 dB. Meeting it here would cost the step about 0.5 us, so it waits for the ripple to be cut upstream of the squarer/divider. On the revised core, with the wider input steering switches, the 1 MHz peak is gone and the supply figure is the floor (the note Core revision: headroom, floating gate legs and supply path, attempt 5).
+- On this core's extraction the worst margin was 64.6° at ff_hot, at (10, 10, 5), and the supply peak 5.3 to 5.7 dB at every corner.
 - The margin is read as phase only. The resistor holds loop gain up at high frequency, and the testbench reads no gain margin.

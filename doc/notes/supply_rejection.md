@@ -1,5 +1,7 @@
 # Supply rejection against frequency
 
+The figures in this note come from the core as first drawn, before its revision (schematic netlists).
+
 The `supply` testbench puts `ac 1` on VDD with the IP in normal mode at code 16 and the inputs at (10, 5, 5), and prints |ΔIout/ΔVDD| from 100 Hz to 10 MHz. Its figures are the floor at 1 kHz, the worst value from 1 kHz to 2 MHz and the peak over the floor in dB. The project row `supply_rejection` holds the worst value to 1.5 uA/V, the ripple allocation from DC to 2 MHz.
 
 ## Whole IP
