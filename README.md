@@ -2,7 +2,7 @@
 
 putratio is a current-mode multiplier/divider for SKY130, Iout = Ix·Iy/Iw, that trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the same noisy 1.8 V rail as the digital logic beside it. Ix and Iy span 1 to 10 uA, Iw 5 to 10 uA, and Iout stays within 20 uA.
 
-Two up-down MOS translinear loops do the work, after López-Martín and Carlosena (Current-Mode Multiplier/Divider Circuits Based on the MOS Translinear Principle, Section 4.B). The geometric-mean loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and the squarer/divider loop returns (α·Iz)²/Iw. At power-good the calibration logic feeds X and Y with copies of Iw, steers the output into a current comparator and runs a successive-approximation search on the code until the output equals Iw.
+Two up-down MOS translinear loops do the work, after López-Martín and Carlosena (Current-Mode Multiplier/Divider Circuits Based on the MOS Translinear Principle, Section 4.B). The geometric-mean loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and the squarer/divider loop returns (α·Iz)²/Iw. At power-good the calibration logic feeds X and Y with copies of Iw, steers the output into a current comparator and runs a successive-approximation search on the code against a reference of Iw plus about Iw/190. The extra Iw/190 is half a trim step of the reading, so the search rounds to the nearest code.
 
 ```
         IX ──►[mirror_in X]──XIN──┐                                            trim[4:0]
@@ -20,7 +20,7 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 99b1188, SIGNOFF OPEN). `doc/datasheet.md` gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 67,005 um² and 5.1 pF of wiring.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 99b1188, SIGNOFF OPEN). The datasheet gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 67,005 um² and 5.1 pF of wiring.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -76,9 +76,9 @@ The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Ica
 
 ## Deviation from the specification
 
-The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in `doc/gmid_summary.md`), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um, the size used, needs 1.12 V there (1.17 V at 8/8 um). Each loop device sits in its own n-well with source tied to bulk.
+The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in the gm/ID summary, section Mirror devices), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um, the size used, needs 1.12 V there (1.17 V at 8/8 um). Each loop device sits in its own n-well with source tied to bulk.
 
-The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ near 7 % of reading, mostly from the threshold mismatch of the lvt loop devices, and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
+The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ near 9 % of reading (8.68 % in the whole run above), mostly from the threshold mismatch of the lvt loop devices, and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
 
 ## Layout of the repository
 

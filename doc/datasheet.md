@@ -1,6 +1,6 @@
 # putratio datasheet
 
-putratio is a current-mode multiplier/divider for SKY130 that gives Iout = Ix·Iy/Iw and trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the 1.8 V rail that it shares with digital logic. A geometric-mean translinear loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and a squarer/divider loop returns (α·Iz)²/Iw through a 1:2 output mirror. At power-good the calibration logic (`cal_sar`) feeds X and Y with copies of Iw, steers the output onto a current comparator against a copy of Iw, and searches the code by successive approximation.
+putratio is a current-mode multiplier/divider for SKY130 that gives Iout = Ix·Iy/Iw and trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the 1.8 V rail that it shares with digital logic. A geometric-mean translinear loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and a squarer/divider loop returns (α·Iz)²/Iw through a 1:2 output mirror. At power-good the calibration logic (`cal_sar`) feeds X and Y with copies of Iw, steers the output onto a current comparator against a copy of Iw plus about Iw/190, and searches the code by successive approximation. The extra Iw/190 is half a trim step of the reading, so the search rounds.
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit 99b1188 (SIGNOFF OPEN), unless a row names another run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
 
@@ -64,7 +64,7 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | flow |
 
-Three rows are missed and stand open in `signoff/pending`: the mismatch spread after trim, the output ripple and the supply rejection. The ripple and the supply rejection share one cause, a floor of 2.4 to 3.2 uA/V in the output's supply sensitivity, which `doc/notes/core_revision.md` and `doc/notes/supply_ripple_attempts.md` trace to the cascode under GG and the squarer/divider's uncascoded sum legs.
+Three rows are missed and stand open in `signoff/pending`: the mismatch spread after trim, the output ripple and the supply rejection. The ripple and the supply rejection share one cause, a floor of 2.4 to 3.2 uA/V in the output's supply sensitivity, which the notes Core revision: headroom, floating gate legs and supply path and Supply ripple attempts trace to the cascode under GG and the squarer/divider's uncascoded sum legs.
 
 ## Error before and after trim
 

@@ -2,7 +2,7 @@
 
 The trim DAC copies Iz from the geometric-mean loop into the squarer/divider loop with the gain α(code) = (176 + code)/192. Code 16 is unity, code 0 gives −8.33 % and code 31 gives +7.81 %. One step is 0.52 % of Iz, and because the output goes with α², about 1.04 % of reading.
 
-The span is sized to the spread of the output before trim. Over 30 mismatch samples at tt that spread has a sigma of 7.7 % of reading, mostly from the loop devices, so the output span of about ±16 % keeps most samples off the ends of the code range as long as the nominal code stays near 16.
+The span is sized to the spread of the output before trim. When it was chosen, 30 mismatch samples at tt spread with a sigma of 7.7 % of reading (8.68 % in the last whole run), mostly from the loop devices, so the output span of about ±16 % keeps most samples off the ends of the code range as long as the nominal code stays near 16.
 
 Iz arrives as an NMOS cascoded sink on IZ, so the DAC presents a PMOS diode to VDD there. Every PMOS on IZ is the same pfet_01v8 unit (w=5.3 l=4, Iz/24):
 
@@ -41,21 +41,21 @@ Schematic, `signoff sim signoff/putratio.toml dac --corner CORNER`:
 | ff_hot at 1.71 V | 8.330 | 7.809 | 0.521 | 0.004 | 49 | 1.67 | 0.717 |
 | ss_cold at 85 C | 8.330 | 7.809 | 0.521 | 0.005 | 41 | 1.67 | 0.695 |
 
-In the whole chain the calibration ends at code 14, 17 and 10 at tt, ss_cold and ff_hot (`chain` and `recal`). The low code at ff_hot comes from the squarer/divider's sum legs inside the core, as described in the note Calibration gain over the corners.
+In the last whole run the calibration ends at codes 12, 17 and 7 at tt, ss_cold and ff_hot (`chain` and `recal`). The low code at ff_hot comes from the squarer/divider's sum legs inside the core, as described in the note Calibration gain over the corners.
 
-In the 30 samples of `signoff sim signoff/putratio.toml mismatch --corner tt --schematic` the codes spread from 3 to 31. One sample, at −23.7 % of reading before trim, ends at code 31 and keeps −6.1 % after it, and every other sample ends between codes 3 and 25. After trim sigma is 1.91 % of reading and the 3-sigma band runs from −5.9 to +5.5 %.
+In the 30 samples of the last whole run's `mismatch` testbench (core extracted) three samples end at code 0, and the after-trim band misses `mismatch_after_trim`. The figures and the attempts on them are in the note Mismatch after trim.
 
-The last two rows of the table are crossings run by hand with `--at`. An AC run by hand at tt gives a 0.05 us pole on IZ at 5 uA and 0.18 us at 1 uA. The kit inverter switches the 16 splitter gates of bit 4 in 3 to 5 ns at ss_cold.
+The last two rows of the table are crossings, run with the `--at` option of `signoff sim` (vdd=1.71 at ff_hot, temp=85 at ss_cold). An ac analysis of the DAC at tt, outside the sign-off benches, gives a 0.05 us pole on IZ at 5 uA and 0.18 us at 1 uA. The kit inverter switches the 16 splitter gates of bit 4 in 3 to 5 ns at ss_cold.
 
 At ss_cold, 1.71 V and 10 uA the units keep 0.30 V of drain voltage against a VDSAT of 0.09 V, and the main-leg cascode keeps 0.61 V against 0.20 V with OUT at 0.79 V (code 31). The block cascode is the tightest device, with 0.23 V against 0.21 V there, and at ff_hot and 1.71 V it is 25 mV into triode. The trim range at that crossing differs from tt by less than 0.001 % of Iz, so the block copy is not measurably affected.
 
 ## Supply rejection
 
-A 50 mV, 1 MHz sine on VDD moves OUT by 0.19 % peak to peak at Iz = 5 uA and code 16 at tt and ff_hot and by 0.20 % at ss_cold, against 1.34 to 1.56 % before the cascodes and the filtered well. The testbench was run by hand and is described in `doc/notes/dac_supply_rejection.md`. An ideal Iz sink is assumed. A capacitance from IZ to VSS outside the DAC adds its own displacement current, 0.18 % for 15 fF, because IZ must follow VDD.
+A 50 mV, 1 MHz sine on VDD moves OUT by 0.19 % peak to peak at Iz = 5 uA and code 16 at tt and ff_hot and by 0.20 % at ss_cold, against 1.34 to 1.56 % before the cascodes and the filtered well. The testbench is a plain ngspice deck outside the sign-off configuration, described in the note Supply rejection of the trim DAC. An ideal Iz sink is assumed. A capacitance from IZ to VSS outside the DAC adds its own displacement current, 0.18 % for 15 fF, because IZ must follow VDD.
 
 ## Mismatch
 
-The `dac` rows have no samples, so CI judges them without mismatch. We ran the tt deck by hand with the kit's mismatch switched on for seeds 1 to 10 (three independent instances each):
+The `dac` rows have no samples, so CI judges them without mismatch. The tt deck was also run outside the sign-off rows with the kit's mismatch switched on, seeds 1 to 10 (three independent instances each):
 
 | Figure | Range over 10 seeds |
 |---|---|
@@ -64,4 +64,4 @@ The `dac` rows have no samples, so CI judges them without mismatch. We ran the t
 | trim_up_pct | 7.54 to 7.77 |
 | I16/Iz | 0.65 % sigma |
 
-Every sample met 0.5 LSB, but the largest was close, so a 3-sigma step error near 0.5 LSB must be expected. The cascodes are written with `m`, so their copies share one draw, which only moves the common drain voltage by millivolts. The matching of the main leg against the diode is discussed in `doc/notes/dac_gain_matching.md`.
+Every sample met 0.5 LSB, but the largest was close, so a 3-sigma step error near 0.5 LSB must be expected. The cascodes are written with `m`, so their copies share one draw, which only moves the common drain voltage by millivolts. The matching of the main leg against the diode is discussed in the note Gain matching of the trim DAC.
