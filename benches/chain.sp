@@ -11,8 +11,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * column-source model: ideal source in parallel with 1 GOhm and 1 pF, 10 ns
 * edges; the series 0 V sources measure what really enters each pin. The PWLs
 * follow the grid schedule in benches/measure.py, which checks them on every run
-ix 0 nx pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 1u 23.5u 1u 23.51u 1u 27u 1u 27.01u 1u 30u 1u 30.01u 2u 36u 2u 36.01u 2u 40u 2u 40.01u 2u 44u 2u 44.01u 2u 47u 2u 47.01u 5u 50.5u 5u 50.51u 5u 53.5u 5u 53.51u 5u 56.5u 5u 56.51u 5u 59.5u 5u 59.51u 10u 64u 10u 64.01u 10u 67u 10u 67.01u 10u 70u 10u 70.01u 10u 73u 10u)
-iy 0 ny pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 2u 23.5u 2u 23.51u 5u 27u 5u 27.01u 10u 30u 10u 30.01u 1u 36u 1u 36.01u 2u 40u 2u 40.01u 5u 44u 5u 44.01u 10u 47u 10u 47.01u 1u 50.5u 1u 50.51u 2u 53.5u 2u 53.51u 5u 56.5u 5u 56.51u 10u 59.5u 10u 59.51u 1u 64u 1u 64.01u 2u 67u 2u 67.01u 5u 70u 5u 70.01u 10u 73u 10u)
+ix 0 nx pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 1u 23.5u 1u 23.51u 1u 27.5u 1u 27.51u 1u 31u 1u 31.01u 2u 37u 2u 37.01u 2u 41u 2u 41.01u 2u 45u 2u 45.01u 2u 48u 2u 48.01u 5u 52u 5u 52.01u 5u 55.5u 5u 55.51u 5u 58.5u 5u 58.51u 5u 61.5u 5u 61.51u 10u 66u 10u 66.01u 10u 69u 10u 69.01u 10u 72u 10u 72.01u 10u 75u 10u)
+iy 0 ny pwl(0u 10u 15u 10u 15.01u 1u 20.5u 1u 20.51u 2u 23.5u 2u 23.51u 5u 27.5u 5u 27.51u 10u 31u 10u 31.01u 1u 37u 1u 37.01u 2u 41u 2u 41.01u 5u 45u 5u 45.01u 10u 48u 10u 48.01u 1u 52u 1u 52.01u 2u 55.5u 2u 55.51u 5u 58.5u 5u 58.51u 10u 61.5u 10u 61.51u 1u 66u 1u 66.01u 2u 69u 2u 69.01u 5u 72u 5u 72.01u 10u 75u 10u)
 iw 0 nw dc 5u
 ib 0 nb dc 5u
 rx nx 0 1g
@@ -47,7 +47,7 @@ xlogic vdd 0 clk pg cmp iwok cal hold strobe t0 t1 t2 t3 t4 done rail cal_sar
 .control
 set num_threads=1
 save v(vdd) v(pg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) i(vout) i(vmx) i(vmy) i(vmw)
-tran 2n 73u 0 20n uic
+tran 2n 75u 0 20n uic
 let iout = i(vout)
 let ix = i(vmx)
 let iy = i(vmy)

@@ -16,7 +16,7 @@ CHAIN_EDGE = 10e-9
 CHAIN_IDLE = 10e-6  # Ix and Iy during calibration
 CHAIN_WINDOW = 1e-6  # read at the end of each dwell
 DWELL = 3e-6
-LONGER_DWELLS = {(1, 1): 5.5e-6, (1, 5): 3.5e-6, (2, 1): 6e-6, (2, 2): 4e-6, (2, 5): 4e-6, (5, 1): 3.5e-6, (10, 1): 4.5e-6}  # (Ix, Iy) in uA
+LONGER_DWELLS = {(1, 1): 5.5e-6, (1, 5): 4e-6, (1, 10): 3.5e-6, (2, 1): 6e-6, (2, 2): 4e-6, (2, 5): 4e-6, (5, 1): 4e-6, (5, 2): 3.5e-6, (10, 1): 4.5e-6}  # (Ix, Iy) in uA
 
 # RECOVERY
 RECOVERY_POINTS = [2, 10]  # Ix in uA at Iy = 10, Iw = 5 uA
