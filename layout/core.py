@@ -71,6 +71,7 @@ STRAP = 320              # met2 straps, 85 nm over each via side
 GUARD_OFFSET = 460       # VDD met2 beside a shielded strap
 GUARD_MIN = 1000
 MET2_SPACE = 140
+STRAP_PITCH = STRAP + MET2_SPACE
 VIA1_CUT = 150
 VIA1_PAD = (320, 260)    # met1 under each via1
 VIA2_CUT = 200
@@ -672,13 +673,20 @@ def row_terminals(row, shapes, low=()):
     terminals = []
     for slot, (ox, oy) in zip(row.slots, row.x):
         geometry = shapes[slot.cell]
+        gates = geometry["gates"]
+        middle = gates[len(gates) // 2]
+        gate_x = snap(middle.center().x)
         for number, strip in enumerate(geometry["strips"]):
             net = slot.nets["drain" if number % 2 == 0 else "source"]
             y = strip.bottom + VIA1_PAD[1] // 2 if net in low else strip.center().y
-            terminals.append((net, ox + snap(strip.center().x), oy + snap(y)))
-        gates = geometry["gates"]
-        middle = gates[len(gates) // 2]
-        terminals.append((slot.nets["gate"], ox + snap(middle.center().x), oy + snap(middle.center().y)))
+            x = snap(strip.center().x)
+            # A gate shorter than 0.63 um puts its contact within a strap pitch of the strips beside it,
+            # so their vias move outward along the met1 pad, because three straps side by side break m2.2.
+            # A strip strapped down while the gate is strapped up keeps its place.
+            if abs(x - gate_x) < STRAP_PITCH and (slot.nets["gate"] in low or net not in low):
+                x = gate_x + (STRAP_PITCH if x > gate_x else -STRAP_PITCH)
+            terminals.append((net, ox + x, oy + snap(y)))
+        terminals.append((slot.nets["gate"], ox + gate_x, oy + snap(middle.center().y)))
         ring = geometry["ring"]
         terminals.append((slot.nets["bulk"], ox + snap(ring.center().x), oy + snap(ring.center().y)))
     return terminals

@@ -187,3 +187,20 @@ def test_capacitor_fed_through_a_resistor_sits_nearest_the_stack(netlist):
     assert [[i.name for i in column] for column in columns] == [["XGCY", "XGCX"], ["XSCX", "XSC3"]]
     with pytest.raises(core.LayoutError, match="bottom plate"):
         core.capacitor_columns(caps, shapes)
+
+
+def short_cell():
+    box = core.kdb.Box
+    return {"strips": [box(-510, -4155, -280, 3845), box(280, -4155, 510, 3845)],
+            "gates": [box(-230, 4005, 230, 4235)], "ring": box(850, -4605, 1080, 4605)}
+
+
+def test_short_gate_pushes_the_strips_out_to_a_strap_pitch():
+    row = core.Row([core.Slot("short", {"drain": "A", "gate": "G", "source": "B", "bulk": "VSS"}, "XWKC")])
+    row.x = [(0, 0)]
+    terminals = {net: x for net, x, _ in core.row_terminals(row, {"short": short_cell()})}
+    assert terminals["G"] == 0
+    assert terminals["A"] == -core.STRAP_PITCH and terminals["B"] == core.STRAP_PITCH
+    # a strap running down from the strip's lower end never meets the gate's
+    terminals = {net: x for net, x, _ in core.row_terminals(row, {"short": short_cell()}, low={"A"})}
+    assert terminals["A"] == -395 and terminals["B"] == core.STRAP_PITCH
