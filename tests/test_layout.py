@@ -86,11 +86,11 @@ def feeder_blocks(arrays):
             for array in arrays if array.title.startswith("feeders")]
 
 
-def test_unequal_feeders_form_one_array_per_loop(netlist, arrays):
+def test_unequal_feeders_form_one_array_per_size(netlist, arrays):
     _, instances = netlist
     sizes = {core.cell_name(i) for i in instances if i.role == "feeder"}
-    assert len(sizes) == 2
-    assert sorted(feeder_blocks(arrays)) == [["G", "G"], ["S", "S"]]
+    assert len(sizes) == 3
+    assert sorted(feeder_blocks(arrays)) == [["G", "G"], ["S"], ["S"]]
 
 
 def test_matched_feeders_interleave_the_two_loops(netlist):
@@ -158,13 +158,15 @@ def test_capacitor_on_a_quiet_net_fails(netlist):
         core.capacitor_columns([stray], {})
 
 
-def test_resistor_device_stands_alone_between_dummies(arrays):
-    resistors = [a for a in arrays if "resistor" in a.title]
-    assert len(resistors) == 1
-    slots = resistors[0].rows[0].slots
-    assert len(resistors[0].rows) == 1
+def test_resistor_devices_stand_between_dummies(arrays):
+    resistors = {a.title.split()[0]: a for a in arrays if "resistor" in a.title}
+    assert sorted(resistors) == ["G", "S"]
+    slots = resistors["S"].rows[0].slots
+    assert len(resistors["S"].rows) == 1
     assert [slot.name for slot in slots] == ["", "XSRX", ""]
     assert slots[1].nets == {"drain": "SDXC", "gate": "VSS", "source": "VDD", "bulk": "VDD"}
+    names = [slot.name for row in resistors["G"].rows for slot in row.slots]
+    assert names[0] == names[-1] == "" and sorted(n for n in names if n) == ["XGRX", "XGRY"]
 
 
 def test_resistor_device_off_vdd_fails(netlist):
