@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
@@ -115,23 +115,54 @@ def _interpolate_log(axis, value):
     return k, (x - logs[k]) / (logs[k + 1] - logs[k])
 
 
+VOLT_STEP = 2.5e-3       # resampled drain-voltage step of the tables
+LOG_STEP = math.log(10) / 64  # resampled current step, 64 a decade
+
+
+def _resample(axis, values, points, along):
+    """Monotone cubic through the measured points, on an even grid of the given count."""
+    even = np.linspace(axis[0], axis[-1], points)
+    return even, PchipInterpolator(axis, values, axis=along)(even)
+
+
+def _even_lookup(axis, value):
+    """Index and weight of value on an evenly spaced axis, held at the ends."""
+    position = (min(max(value, axis[0]), axis[-1]) - axis[0]) / (axis[1] - axis[0])
+    k = min(int(position), len(axis) - 2)
+    return k, position - k
+
+
 @dataclass
 class DrainTable:
     """Current of a copy over that of its reference at equal gate voltage, against the copy's drain voltage.
 
     One row per reference current; the reference is a diode (drain at gate) for the loop
-    devices and nfet units, so a leg's gain is ratio(V_copy) / ratio(V_reference)."""
+    devices and nfet units, so a leg's gain is ratio(V_copy) / ratio(V_reference).
+    The legs sit on the knee, where a linear interpolation between 25 mV steps is off
+    by 0.1 %, so the table is resampled once by monotone cubics in voltage and log current."""
 
     currents: np.ndarray
     voltages: np.ndarray
     ratio: np.ndarray
+    _fine: tuple = field(default=None, repr=False)
+
+    def _resampled(self):
+        if self._fine is None:
+            logs = np.log(np.asarray(self.currents, dtype=float))
+            volts, rows = _resample(np.asarray(self.voltages, dtype=float), np.asarray(self.ratio, dtype=float),
+                                    1 + math.ceil((self.voltages[-1] - self.voltages[0]) / VOLT_STEP), 1)
+            if len(logs) < 2:
+                raise ModelError("a drain-voltage table needs two currents")
+            logs, grid = _resample(logs, rows, 1 + math.ceil((logs[-1] - logs[0]) / LOG_STEP), 0)
+            self._fine = (logs, volts, grid)
+        return self._fine
 
     def ratio_at(self, current, voltage):
-        k, w = _interpolate_log(self.currents, current)
-        v = min(max(voltage, self.voltages[0]), self.voltages[-1])
-        low = np.interp(v, self.voltages, self.ratio[k])
-        high = np.interp(v, self.voltages, self.ratio[k + 1])
-        return (1 - w) * low + w * high
+        logs, volts, grid = self._resampled()
+        i, u = _even_lookup(logs, math.log(current))
+        j, w = _even_lookup(volts, voltage)
+        return ((1 - u) * ((1 - w) * grid[i, j] + w * grid[i, j + 1])
+                + u * ((1 - w) * grid[i + 1, j] + w * grid[i + 1, j + 1]))
 
     def gain(self, current, v_copy, v_reference):
         return self.ratio_at(current, v_copy) / self.ratio_at(current, v_reference)
@@ -143,9 +174,16 @@ class SinkTable:
 
     voltages: np.ndarray
     currents: np.ndarray
+    _fine: tuple = field(default=None, repr=False)
 
     def current(self, voltage):
-        return float(np.interp(voltage, self.voltages, self.currents))
+        if self._fine is None:
+            voltages = np.asarray(self.voltages, dtype=float)
+            self._fine = _resample(voltages, np.asarray(self.currents, dtype=float),
+                                   1 + math.ceil((voltages[-1] - voltages[0]) / VOLT_STEP), 0)
+        volts, currents = self._fine
+        j, w = _even_lookup(volts, voltage)
+        return float((1 - w) * currents[j] + w * currents[j + 1])
 
 
 @dataclass
@@ -201,8 +239,8 @@ def _leg(offsets, name):
 class GeometricMean:
     device: object
     clm: DrainTable | None
-    unit: DrainTable | None      # nfet 2/4, quarter units of the input mirrors
-    generator: DrainTable | None  # nfet 4/4, the Iz generator
+    unit: DrainTable | None       # nfet 8/4, units of the input mirrors
+    generator: DrainTable | None  # nfet 8/2, the Iz generator
     sink: SinkTable | None
     nodes: NodeMap | None
     standing: float = 1.4e-6
@@ -212,26 +250,29 @@ class GeometricMean:
         return None if self.nodes is None else self.nodes.at(ix, iy)
 
     def branches(self, ix, iy, izd, offsets=None):
-        """Currents of the X, diode (4), Y and M3 loop devices, with the Iz diode carrying izd."""
+        """Currents of the X, diode (4), Y and M3 loop devices, with the Iz diode carrying izd.
+
+        Every leg of a sum node sits at the source of that node's cascode, and every
+        copy is taken against its diode at the diode's own cascode source."""
         v = self._voltages(ix, iy)
 
         def sink(node, name):
             standing = self.standing if self.sink is None else self.sink.current(v[node])
             return standing * _leg(offsets, name)
 
-        def quarter(current, node, reference, name):
+        def copy(current, units, node, reference, name):
             gain = 1.0 if self.unit is None else self.unit.gain(current / 4, v[node], v[reference])
-            return current / 4 * gain * _leg(offsets, name)
+            return current * units / 4 * gain * _leg(offsets, name)
 
         def half(node, name):
             gain = 1.0 if self.generator is None else self.generator.gain(izd, v[node], v["gzd"])
             return izd * gain * _leg(offsets, name)
 
-        i_x = ix * _leg(offsets, "gm_x_in") + sink("gdx", "gm_sink_x")
-        i_y = iy * _leg(offsets, "gm_y_in") + sink("gdy", "gm_sink_y")
-        i_4 = (sink("ggk", "gm_sink_g") + quarter(ix, "ggk", "xmc", "gm_qx_g") + quarter(iy, "ggk", "ymc", "gm_qy_g")
+        i_x = copy(ix, 4, "xoc", "xmc", "gm_x_in") + sink("xoc", "gm_sink_x")
+        i_y = copy(iy, 4, "yoc", "ymc", "gm_y_in") + sink("yoc", "gm_sink_y")
+        i_4 = (sink("ggk", "gm_sink_g") + copy(ix, 1, "ggk", "xmc", "gm_qx_g") + copy(iy, 1, "ggk", "ymc", "gm_qy_g")
                + half("ggk", "gm_z_g") + _offset(offsets, "gm_add_4"))
-        i_3 = (sink("gd3", "gm_sink_3") + quarter(ix, "gd3", "xmc", "gm_qx_3") + quarter(iy, "gd3", "ymc", "gm_qy_3") + izd
+        i_3 = (sink("gzd", "gm_sink_3") + copy(ix, 1, "gzd", "xmc", "gm_qx_3") + copy(iy, 1, "gzd", "ymc", "gm_qy_3") + izd
                + _offset(offsets, "gm_add_3"))
         return i_x, i_4, i_y, i_3, v
 
@@ -260,8 +301,8 @@ class GeometricMean:
 class SquarerDivider:
     device: object
     clm: DrainTable | None
-    unit: DrainTable | None      # nfet 2/4, scaled-Iz and output units
-    w_unit: DrainTable | None    # nfet 4/8, W mirror units
+    unit: DrainTable | None       # nfet 8/4, scaled-Iz and W mirror units
+    generator: DrainTable | None  # nfet 4/2, the output generator
     sink: SinkTable | None
     nodes: NodeMap | None
     standing: float = 1.0e-6
@@ -278,21 +319,24 @@ class SquarerDivider:
             standing = self.standing if self.sink is None else self.sink.current(v[node])
             return standing * _leg(offsets, name)
 
-        def unit(current, node, reference, name):
-            gain = 1.0 if self.unit is None else self.unit.gain(max(current, 1e-9) / 4, v[node], v[reference])
-            return current / 4 * gain * _leg(offsets, name)
+        def scaled(node, name):
+            gain = 1.0 if self.unit is None else self.unit.gain(max(iaz, 1e-9) / 4, v[node], v["sac"])
+            return iaz / 4 * gain * _leg(offsets, name)
 
-        def eighth(node, name):
-            gain = 1.0 if self.w_unit is None else self.w_unit.gain(iw / 8, v[node], v["wmc"])
-            return iw / 8 * gain * _leg(offsets, name)
+        def output(node, name):
+            gain = 1.0 if self.generator is None else self.generator.gain(max(my, 1e-9) / 4, v[node], v["soc"])
+            return my / 4 * gain * _leg(offsets, name)
 
-        half_gain = 1.0 if self.w_unit is None else self.w_unit.gain(iw / 8, v["whc"], v["wmc"])
-        i_x = iw / 2 * half_gain * _leg(offsets, "sd_w_half") + sink("sdx", "sd_sink_x")
-        i_y = my + sink("sod", "sd_sink_y")
-        i_4 = (sink("sg", "sd_sink_g") + unit(iaz, "sg", "sac", "sd_az_g") + unit(my, "sg", "soc", "sd_out_g")
-               + eighth("sg", "sd_w_g") + _offset(offsets, "sd_add_4"))
-        i_3 = (sink("sd3", "sd_sink_3") + unit(iaz, "sd3", "sac", "sd_az_3") + unit(my, "sd3", "soc", "sd_out_3")
-               + eighth("sd3", "sd_w_3") + _offset(offsets, "sd_add_3"))
+        def eighths(units, node, name):
+            gain = 1.0 if self.unit is None else self.unit.gain(iw / 8, v[node], v["wmc"])
+            return iw * units / 8 * gain * _leg(offsets, name)
+
+        i_x = eighths(4, "whc", "sd_w_half") + sink("whc", "sd_sink_x")
+        i_y = my + sink("soc", "sd_sink_y")
+        i_4 = (sink("sgk", "sd_sink_g") + scaled("sgk", "sd_az_g") + output("sgk", "sd_out_g") + eighths(1, "sgk", "sd_w_g")
+               + _offset(offsets, "sd_add_4"))
+        i_3 = (sink("s3k", "sd_sink_3") + scaled("s3k", "sd_az_3") + output("s3k", "sd_out_3") + eighths(1, "s3k", "sd_w_3")
+               + _offset(offsets, "sd_add_3"))
         return i_x, i_4, i_y, i_3, v
 
     def loop_error(self, iw, iaz, my, offsets=None):
@@ -320,7 +364,7 @@ class SquarerDivider:
             high *= 1.5
         my = brentq(lambda m: self.loop_error(iw, iaz, m, offsets), 0.0, high, xtol=1e-16, rtol=1e-12)
         v = self._voltages(iw, iaz)
-        gain = 1.0 if self.unit is None else self.unit.gain(max(my, 1e-9) / 4, v["shc"], v["soc"])
+        gain = 1.0 if self.generator is None else self.generator.gain(max(my, 1e-9) / 4, v["shc"], v["soc"])
         return my * gain * _leg(offsets, "sd_out_half")
 
 
@@ -476,14 +520,14 @@ def load_chain(path):
         return None if entry is None else NodeMap(np.array(entry["first"]), np.array(entry["second"]),
                                                   {k: np.array(v) for k, v in entry["voltages"].items()})
 
-    def loop(kind, entry, unit_names):
-        units = {name: table(DrainTable, entry[name]) for name in unit_names}
-        return kind(device=Device(**entry["device"]), clm=table(DrainTable, entry["clm"]), sink=table(SinkTable, entry["sink"]),
-                    nodes=nodes(entry["nodes"]), standing=entry["standing"], offset_voltage=entry["offset_voltage"], **units)
+    def loop(kind, entry):
+        return kind(device=Device(**entry["device"]), clm=table(DrainTable, entry["clm"]), unit=table(DrainTable, entry["unit"]),
+                    generator=table(DrainTable, entry["generator"]), sink=table(SinkTable, entry["sink"]),
+                    nodes=nodes(entry["nodes"]), standing=entry["standing"], offset_voltage=entry["offset_voltage"])
 
     chain = Chain(
-        gm=loop(GeometricMean, parts["gm"], ("unit", "generator")),
-        sd=loop(SquarerDivider, parts["sd"], ("unit", "w_unit")),
+        gm=loop(GeometricMean, parts["gm"]),
+        sd=loop(SquarerDivider, parts["sd"]),
         trim=table(TrimTable, parts["trim"]),
         output_gain=table(Table, parts["output_gain"]),
         compare_gain=table(Table, parts["compare_gain"]),

@@ -17,42 +17,48 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWEEP = [0.5e-6 + 0.25e-6 * k for k in range(59)]
 
 # DEVICE TABLES
-LOOP_CURRENTS = [1e-6, 2e-6, 4e-6, 7e-6, 12e-6]
-LOOP_VSD = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5]
-UNIT_VD = [0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
+LOOP_CURRENTS = [1e-6, 2e-6, 4e-6, 7e-6, 11e-6, 16e-6]
+LOOP_VSD = [0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5]
+# the legs sit 40 to 80 mV above VDSAT, on the knee, so the steps are fine there
+UNIT_VD = [0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 UNITS = {
     # name: (w, l, per-unit currents)
-    "unit": (2, 4, [0.1e-6, 0.25e-6, 0.6e-6, 1.5e-6, 3e-6]),
-    "w_unit": (4, 8, [0.3e-6, 0.6e-6, 1.25e-6, 2.5e-6]),
-    "generator": (4, 4, [0.3e-6, 1e-6, 3e-6, 6e-6]),
+    "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X, Y, AZ and W units
+    "generator": (8, 2, [0.3e-6, 0.5e-6, 0.8e-6, 1.2e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]),       # Iz generator
+    "output": (4, 2, [0.02e-6, 0.05e-6, 0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6]),  # squarer/divider output generator
 }
-SINKS = {"gm_sink": (3.75, 16), "sd_sink": (2.8, 16)}
+SINKS = {"gm_sink": (4.5, 4), "sd_sink": (3.2, 4)}
 
 # SIZES FOR MISMATCH AND NOISE
 GEOMETRIES = {
     # name: (kit device, w, l, per-unit currents)
-    "loop": ("pfet_01v8_lvt", 10, 8, [1e-6, 3e-6, 12e-6]),
-    "unit": ("nfet_01v8", 2, 4, [0.1e-6, 0.5e-6, 3e-6]),
-    "w_unit": ("nfet_01v8", 4, 8, [0.4e-6, 1e-6, 2.5e-6]),
-    "generator": ("nfet_01v8", 4, 4, [0.4e-6, 2e-6, 6e-6]),
-    "gm_sink": ("nfet_01v8", 3.75, 16, [0.7e-6, 1.4e-6, 2.8e-6]),
-    "sd_sink": ("nfet_01v8", 2.8, 16, [0.5e-6, 1e-6, 2e-6]),
-    "feeder_gm": ("pfet_01v8", 64, 1, [4e-6, 12e-6, 25e-6]),
-    "feeder_sd": ("pfet_01v8", 16, 1, [3e-6, 10e-6, 25e-6]),
+    "loop": ("pfet_01v8_lvt", 20, 8, [1e-6, 3e-6, 12e-6]),
+    "unit": ("nfet_01v8", 8, 4, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
+    "generator": ("nfet_01v8", 8, 2, [0.4e-6, 2e-6, 6e-6]),
+    "output": ("nfet_01v8", 4, 2, [0.1e-6, 0.8e-6, 3e-6]),
+    "gm_sink": ("nfet_01v8", 4.5, 4, [0.7e-6, 1.4e-6, 2.8e-6]),
+    "sd_sink": ("nfet_01v8", 3.2, 4, [0.5e-6, 1e-6, 2e-6]),
+    "bias_unit": ("nfet_01v8", 4, 4, [0.6e-6, 1.25e-6, 2.5e-6]),
+    "rounding": ("nfet_01v8", 1, 5, [0.01e-6, 0.03e-6, 0.08e-6]),
+    "feeder_gm": ("pfet_01v8", 32, 1, [4e-6, 12e-6, 25e-6]),
+    "feeder_sdx": ("pfet_01v8", 12, 1, [3e-6, 8e-6, 16e-6]),
+    "feeder_sdq": ("pfet_01v8", 64, 1, [3e-6, 10e-6, 25e-6]),
     "dac_unit": ("pfet_01v8", 5.3, 4, [0.03e-6, 0.2e-6, 0.5e-6]),
     "cal_copy": ("pfet_01v8", 32, 8, [1.25e-6, 2.5e-6, 5e-6]),
-    "out_unit": ("pfet_01v8", 32, 2, [0.3e-6, 3e-6, 12e-6]),
+    "out_mirror": ("pfet_01v8", 32, 2, [0.3e-6, 3e-6, 12e-6]),
 }
 NOISE_POINTS = 11  # dec 2 from 10 Hz to 1 MHz
 AC_POINTS = 25     # dec 4 from 10 Hz to 10 MHz
 
 # BLOCK GRIDS
-GM_NODES = ["gp", "gq", "gg", "ggk", "gd3", "gzd", "gzc", "xmc", "ymc"]
-GM_PORTS = ["gdx", "gdy", "vb"]
-SD_NODES = ["sp", "sq", "sg", "sod", "soc", "sac", "wmc", "whc", "shc"]
-SD_PORTS = ["sdx", "sd3", "vbs"]
+GM_NODES = ["gp", "gq", "gd3", "ggk", "gzd", "gzc", "xmc", "ymc", "xoc", "yoc"]
+GM_PORTS = ["gdx", "gdy"]
+SD_NODES = ["sp", "sq", "sod", "sgk", "s3k", "soc", "sac", "wmc", "whc", "shc"]
+SD_PORTS = ["sdx", "sd3"]
 SD_IW = [5e-6, 7.5e-6, 10e-6]
-SD_AZ = [0.8e-6, 1.2e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6.5e-6, 8e-6, 9e-6, 10e-6, 11e-6]
+# dense where the output diode turns on, since the nodes under it jump there
+SD_AZ = [0.8e-6, 1e-6, 1.2e-6, 1.3e-6, 1.4e-6, 1.5e-6, 1.6e-6, 1.7e-6, 1.8e-6, 2e-6, 2.25e-6, 2.5e-6, 2.75e-6, 3e-6, 3.5e-6,
+         4e-6, 5e-6, 6.5e-6, 8e-6, 9e-6, 10e-6, 11e-6]
 CAL_IW = [5e-6, 7.5e-6, 10e-6]
 OUTH_LIMIT = 11e-6  # half of 20 uA out at Iw = 5 uA, and 10 % over
 TRIM_IZ = [1e-6, 2.5e-6, 5e-6, 10e-6]
@@ -156,7 +162,7 @@ def bias_lines():
 ib 0 nb dc 5u
 rb nb 0 1g
 cb nb 0 1p
-xbias vdd 0 nb vb vbs vcn vcp vbp vmid bias
+xbias vdd 0 nb vb vbs vcl vcp vbp vmid bias
 """
 
 
@@ -164,12 +170,12 @@ xbias vdd 0 nb vb vbs vcn vcp vbp vmid bias
 def device_deck(header, netlist, vdd):
     text = deck_head("model device runs: loop device law, drain-voltage tables and sinks", header, netlist, top=False)
     text += f"""* LOOP DEVICE AS A DIODE
-xmd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 idiode d 0 dc 1u
 
 * LOOP DEVICE COPY AGAINST ITS SOURCE-DRAIN VOLTAGE
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpc pc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpc pc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ipd pd 0 dc 1u
 vpc pc 0 1
 
@@ -264,22 +270,49 @@ def geometry_runs(folder, header, netlist):
     return geometries
 
 
-# capacitor on each feeder gate, as drawn in the core
-FOLLOWER_CAPACITORS = {"gm_feeder_p": (60, 60), "gm_feeder_q": (80, 80), "sd_feeder_p": (48, 48), "sd_feeder_q": (50, 50)}
+# network on each feeder gate, as drawn in the core: capacitor (w, l) to a triode
+# pfet (w, l) whose source is VDD and gate VSS, or straight to VDD
+FOLLOWER_NETWORKS = {
+    "gm_feeder_p": ((65, 65), (6, 1)),
+    "gm_feeder_q": ((85, 85), (6, 1)),
+    "sd_feeder_p": ((50, 50), (1.5, 1.2)),
+    "sd_feeder_q": ((60, 60), None),
+}
 
 
-def capacitor_deck(header, netlist):
-    text = deck_head("model device runs: capacitance on the feeder gates", header, netlist, top=False)
-    for name, (w, l) in FOLLOWER_CAPACITORS.items():
-        text += f"x{name} c{name} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\nv{name} c{name} 0 dc 0 ac 1\n"
+def follower_deck(header, netlist):
+    text = deck_head("model device runs: series resistance and capacitance on the feeder gates", header, netlist, top=False)
+    for name, ((w, l), resistor) in FOLLOWER_NETWORKS.items():
+        plate = f"m{name}" if resistor else "vdd"
+        text += f"x{name}c c{name} {plate} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}\n"
+        if resistor:
+            rw, rl = resistor
+            text += (f"x{name}r m{name} 0 vdd vdd sky130_fd_pr__pfet_01v8 w={rw:g} l={rl:g} ad={rw * 0.29:g} as={rw * 0.29:g} "
+                     f"pd={2 * rw + 0.58:g} ps={2 * rw + 0.58:g}\n")
+        text += f"v{name} c{name} 0 dc 0 ac 1\n"
     text += "\n.control\nset num_threads=1\nac lin 1 1meg 1meg\n"
-    return text + "".join(printed(f"c{name}", f"abs(imag(v{name}#branch)) / (2 * pi * 1meg)") for name in FOLLOWER_CAPACITORS) + ".endc\n.end\n"
+    for name in FOLLOWER_NETWORKS:
+        text += printed(f"{name}_re", f"real(v{name}#branch)") + printed(f"{name}_im", f"imag(v{name}#branch)")
+    return text + ".endc\n.end\n"
 
 
-def capacitor_runs(folder, header, netlist):
-    log = run_ngspice(folder, "capacitors", capacitor_deck(header, netlist))
-    values = read_values(log, [f"c{name}" for name in FOLLOWER_CAPACITORS])
-    return {name: values[f"c{name}"] for name in FOLLOWER_CAPACITORS}
+def follower_runs(folder, header, netlist):
+    """Series resistance and capacitance of each feeder gate's network at 1 MHz."""
+    log = run_ngspice(folder, "followers", follower_deck(header, netlist))
+    values = read_values(log, [f"{name}_{part}" for name in FOLLOWER_NETWORKS for part in ("re", "im")])
+    networks = {}
+    for name in FOLLOWER_NETWORKS:
+        # the source's branch current flows into its positive node, so the network draws the negative of it
+        current = -complex(values[f"{name}_re"], values[f"{name}_im"])
+        if current == 0:
+            raise BenchError(f"{name}: no current into the feeder gate network")
+        impedance = 1 / current
+        resistance = impedance.real
+        capacitance = -1 / (2 * math.pi * 1e6 * impedance.imag) if impedance.imag != 0 else 0.0
+        if resistance < 0 or capacitance <= 0:
+            raise BenchError(f"{name}: network is not a resistance in series with a capacitance")
+        networks[name] = (resistance, capacitance)
+    return networks
 
 
 def kit_mismatch(header):
@@ -321,7 +354,7 @@ def core_lines(ac=""):
         return " ac 1" if name == ac else ""
 
     return f"""* CORE WITH IDEAL PORT CURRENTS
-xcore vdd 0 vb vbs vcn nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
 isx 0 xin dc 5u
 isy 0 yin dc 5u
 isw 0 win dc {IW:g}
@@ -394,7 +427,7 @@ def loop_runs(folder, header, netlist, device, clm, units, sinks):
     names = [f"sd_{i}_{j}" for i in range(len(SD_IW)) for j in range(len(SD_AZ))]
     names += [f"v{node}_{i}_{j}" for node in nodes for i in range(len(SD_IW)) for j in range(len(SD_AZ))]
     values = read_values(log, names)
-    sd = SquarerDivider(device, clm, units["unit"], units["w_unit"], sinks["sd_sink"], node_map(values, SD_IW, SD_AZ, nodes))
+    sd = SquarerDivider(device, clm, units["unit"], units["output"], sinks["sd_sink"], node_map(values, SD_IW, SD_AZ, nodes))
     # only the points inside the output range at each Iw enter the fit
     points = [(iw, iaz, values[f"sd_{i}_{j}"]) for i, iw in enumerate(SD_IW) for j, iaz in enumerate(SD_AZ)]
     points = [point for point in points if point[2] <= OUTH_LIMIT * IW / point[0]]
@@ -426,15 +459,15 @@ def calibration_path_deck(header, netlist):
 vcal cal 0 {{vdd}}
 ipx 0 pinx dc 5u
 ipy 0 piny dc 5u
-xinx vdd 0 vcn cal pinx calx mainx mirror_in
-xiny vdd 0 vcn cal piny caly mainy mirror_in
+xinx vdd 0 vcl cal pinx calx mainx mirror_in
+xiny vdd 0 vcl cal piny caly mainy mirror_in
 xinw vdd 0 vcp vbp cal win rd fx fy c calx caly iwok mirror_w
 vcx mainx xin 0
 vcy mainy yin 0
 vc c vmid 0
 
 * CORE
-xcore vdd 0 vb vbs vcn nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
 isw 0 win dc {IW:g}
 iaz 0 az dc 5u
 
@@ -633,7 +666,7 @@ def main():
             for name, (share_before, share_after) in sorted(parts.items(), key=lambda item: -abs(item[1][1])):
                 handle.write(f"{name},{share_before:.4f},{share_after:.4f}\n")
 
-        total, thermal, flicker, parts = output_noise(chain, geometries, transfers, capacitor_runs(folder, header, netlist))
+        total, thermal, flicker, parts = output_noise(chain, geometries, transfers, follower_runs(folder, header, netlist))
         log = run_ngspice(folder, "noise", noise_deck(header, netlist))
         transistor_noise = read_values(log, ["transistor_noise"])["transistor_noise"]
         print(f"model_noise_na = {total * 1e9:.4f}")

@@ -7,6 +7,7 @@ from scipy.optimize import least_squares
 from putratio_model import MID_CODE, ModelError
 
 POINT = (10e-6, 2e-6, 5e-6)
+BIAS_CURRENT = 5e-6  # IBIAS into the reference diode
 BAND = (10.0, 1e6)
 SAMPLES = 300
 SEED = 1
@@ -81,11 +82,18 @@ def operating_point(chain, ix, iy, iw, code):
     my = max(outh, 1e-9)
     sd_x, sd_4, sd_y, sd_3, sd_v = sd.branches(iw, iaz, my)
     standing_gm = gm.standing if gm.sink is None else gm.sink.current(gm_v["ggk"])
-    standing_sd = sd.standing if sd.sink is None else sd.sink.current(sd_v["sod"])
+    standing_sd = sd.standing if sd.sink is None else sd.sink.current(sd_v["soc"])
+
+    # the rounding pair carries what the comparator reference holds above Iw
+    reference = chain.reference.at(iw)
+    rounding = reference - 1
+    if rounding <= 0:
+        raise ModelError("the comparator reference holds no rounding current above Iw")
     return dict(ix=ix, iy=iy, iw=iw, iz=iz, izd=izd, iaz=iaz, my=my, outh=outh,
                 gm_x=gm_x, gm_4=gm_4, gm_y=gm_y, gm_3=gm_3, sd_x=sd_x, sd_4=sd_4, sd_y=sd_y, sd_3=sd_3,
                 gm_feed_p=gm_x + gm_4, gm_feed_q=gm_y + gm_3, sd_feed_p=sd_x + sd_4, sd_feed_q=sd_y + sd_3,
-                standing_gm=standing_gm, standing_sd=standing_sd)
+                standing_gm=standing_gm, standing_sd=standing_sd, bias=BIAS_CURRENT,
+                rounding=rounding * iw, rounding_share=rounding / reference)
 
 
 # SOURCES
@@ -102,9 +110,10 @@ class Source:
     current: str            # operating-point entry
     share: float            # one unit's current over that entry
     effects: dict
-    stage: str              # gm, sd, feeder_gm, feeder_sd, out or none (calibration only): what shapes its noise
+    stage: str              # gm, sd, feeder_gm, feeder_sd, out or none (outside the noise estimate): what shapes its noise
     volts: bool = False     # loop device: the offset is its threshold itself
     feeder: bool = False    # noise only: drain current into a loop branch, in amps
+    portion: str = ""       # operating-point entry: the group's current over that of the leg it moves, where other devices share it
 
 
 def sources():
@@ -118,6 +127,9 @@ def sources():
             Source(f"gm_{side}_quarter_3", "unit", 1, f"i{side}", 1 / 4, {f"gm_q{side}_3": -1}, "gm"),
         ]
     items += [Source(f"gm_sink_{node}", "gm_sink", 1, "standing_gm", 1, {f"gm_sink_{node}": -1}, "gm") for node in ("x", "y", "g", "3")]
+    # the bias reference diode sets every sink of both loops
+    items += [Source("sink_reference", "bias_unit", 4, "bias", 1 / 4,
+                     {f"{loop}_sink_{node}": 1 for loop in ("gm", "sd") for node in ("x", "y", "g", "3")}, "none")]
     items += [
         Source("gm_z_diode", "generator", 1, "izd", 1, {"gm_z_g": 1, "gm_z_out": 1}, "gm"),
         Source("gm_z_copy_g", "generator", 1, "izd", 1, {"gm_z_g": -1}, "gm"),
@@ -130,22 +142,23 @@ def sources():
         Source("sd_az_diode", "unit", 4, "iaz", 1 / 4, {"sd_az_g": 1, "sd_az_3": 1}, "sd"),
         Source("sd_az_g", "unit", 1, "iaz", 1 / 4, {"sd_az_g": -1}, "sd"),
         Source("sd_az_3", "unit", 1, "iaz", 1 / 4, {"sd_az_3": -1}, "sd"),
-        Source("sd_out_diode", "unit", 4, "my", 1 / 4, {"sd_out_g": 1, "sd_out_3": 1, "sd_out_half": 1}, "sd"),
-        Source("sd_out_g", "unit", 1, "my", 1 / 4, {"sd_out_g": -1}, "sd"),
-        Source("sd_out_3", "unit", 1, "my", 1 / 4, {"sd_out_3": -1}, "sd"),
-        Source("sd_out_half", "unit", 4, "my", 1 / 4, {"sd_out_half": -1}, "sd"),
+        Source("sd_out_diode", "output", 4, "my", 1 / 4, {"sd_out_g": 1, "sd_out_3": 1, "sd_out_half": 1}, "sd"),
+        Source("sd_out_g", "output", 1, "my", 1 / 4, {"sd_out_g": -1}, "sd"),
+        Source("sd_out_3", "output", 1, "my", 1 / 4, {"sd_out_3": -1}, "sd"),
+        Source("sd_out_half", "output", 4, "my", 1 / 4, {"sd_out_half": -1}, "sd"),
     ]
     items += [Source(f"sd_sink_{node}", "sd_sink", 1, "standing_sd", 1, {f"sd_sink_{node}": -1}, "sd") for node in ("x", "y", "g", "3")]
 
     # W MIRROR, REPLICA AND REFERENCE LEGS
     items += [
-        Source("w_diode", "w_unit", 8, "iw", 1 / 8, {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
-        Source("w_half", "w_unit", 4, "iw", 1 / 8, {"sd_w_half": -1}, "sd"),
-        Source("w_sum_g", "w_unit", 1, "iw", 1 / 8, {"sd_w_g": -1}, "sd"),
-        Source("w_sum_3", "w_unit", 1, "iw", 1 / 8, {"sd_w_3": -1}, "sd"),
-        Source("w_reference", "w_unit", 8, "iw", 1 / 8, {"reference": -1}, "none"),
-        Source("w_replica_x", "w_unit", 4, "iw", 1 / 8, {"cal_x": -1}, "none"),
-        Source("w_replica_y", "w_unit", 4, "iw", 1 / 8, {"cal_y": -1}, "none"),
+        Source("w_diode", "unit", 8, "iw", 1 / 8, {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
+        Source("w_half", "unit", 4, "iw", 1 / 8, {"sd_w_half": -1}, "sd"),
+        Source("w_sum_g", "unit", 1, "iw", 1 / 8, {"sd_w_g": -1}, "sd"),
+        Source("w_sum_3", "unit", 1, "iw", 1 / 8, {"sd_w_3": -1}, "sd"),
+        Source("w_reference", "unit", 8, "iw", 1 / 8, {"reference": -1}, "none"),
+        Source("w_rounding", "rounding", 2, "rounding", 1, {"reference": -1}, "none", portion="rounding_share"),
+        Source("w_replica_x", "unit", 4, "iw", 1 / 8, {"cal_x": -1}, "none"),
+        Source("w_replica_y", "unit", 4, "iw", 1 / 8, {"cal_y": -1}, "none"),
         Source("cal_x_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_x": 1}, "none"),
         Source("cal_x_copy", "cal_copy", 2, "iw", 1 / 2, {"cal_x": -1}, "none"),
         Source("cal_y_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_y": 1}, "none"),
@@ -156,16 +169,16 @@ def sources():
     items += [
         Source("trim_diode", "dac_unit", 24, "iz", 1 / 24, {"trim": 1}, "sd"),
         Source("trim_main", "dac_unit", 22, "iz", 1 / 24, {"trim": -1}, "sd"),
-        Source("out_diode", "out_unit", 1, "outh", 1, {"output": 1, "compare": 1}, "out"),
-        Source("out_copy", "out_unit", 2, "outh", 1, {"output": -1, "compare": -1}, "out"),
+        Source("out_diode", "out_mirror", 1, "outh", 1, {"output": 1, "compare": 1}, "out"),
+        Source("out_copy", "out_mirror", 2, "outh", 1, {"output": -1, "compare": -1}, "out"),
     ]
 
     # FEEDERS, NOISE ONLY
     items += [
         Source("gm_feeder_p", "feeder_gm", 1, "gm_feed_p", 1, {"gm_add_4": 1}, "feeder_gm", feeder=True),
         Source("gm_feeder_q", "feeder_gm", 1, "gm_feed_q", 1, {"gm_add_3": 1}, "feeder_gm", feeder=True),
-        Source("sd_feeder_p", "feeder_sd", 1, "sd_feed_p", 1, {"sd_add_4": 1}, "feeder_sd", feeder=True),
-        Source("sd_feeder_q", "feeder_sd", 1, "sd_feed_q", 1, {"sd_add_3": 1}, "feeder_sd", feeder=True),
+        Source("sd_feeder_p", "feeder_sdx", 1, "sd_feed_p", 1, {"sd_add_4": 1}, "feeder_sd", feeder=True),
+        Source("sd_feeder_q", "feeder_sdq", 1, "sd_feed_q", 1, {"sd_add_3": 1}, "feeder_sd", feeder=True),
     ]
     return items
 
@@ -174,15 +187,23 @@ def unit_current(source, point):
     return point[source.current] * source.share
 
 
+def scale(source, geometries, point):
+    """Offset per volt of the source's threshold."""
+    if source.volts:
+        return 1.0
+    portion = point[source.portion] if source.portion else 1.0
+    return geometries[source.geometry].gm_over_i_at(unit_current(source, point)) * portion
+
+
 def offsets_for(draw, items, geometries, point):
     """Chain offsets for one set of threshold shifts at one operating point."""
     offsets = {}
     for source, shift in zip(items, draw):
         if source.feeder:
             continue
-        scale = 1.0 if source.volts else geometries[source.geometry].gm_over_i_at(unit_current(source, point))
+        per_volt = scale(source, geometries, point)
         for key, sign in source.effects.items():
-            offsets[key] = offsets.get(key, 0.0) + sign * scale * shift
+            offsets[key] = offsets.get(key, 0.0) + sign * per_volt * shift
     return offsets
 
 
@@ -226,7 +247,7 @@ def mismatch_parts(chain, geometries, coefficients, point=POINT, step=1e-4):
         sigma = threshold_sigma(coefficients, geometries[source.geometry], source.units)
         moved = chain.output(ix, iy, iw, MID_CODE, offsets_for([step], [source], geometries, at_point)) / output - 1
         trimmed = chain.compare_output(iw, MID_CODE, offsets_for([step], [source], geometries, at_calibration)) / compare - 1
-        target = source.effects.get("reference", 0) * geometries[source.geometry].gm_over_i_at(unit_current(source, at_calibration)) * step
+        target = source.effects.get("reference", 0) * scale(source, geometries, at_calibration) * step
         parts[source.name] = (moved / step * sigma * 100, (moved - trimmed + target) / step * sigma * 100)
     return parts
 
@@ -251,14 +272,14 @@ def sensitivity(chain, source, geometries, point, code, step=1e-4):
     return (chain.output(ix, iy, iw, code, offsets_up) - chain.output(ix, iy, iw, code, offsets_down)) / (2 * scale)
 
 
-def output_noise(chain, geometries, transfers, capacitors, point=POINT, code=MID_CODE, band=BAND):
+def output_noise(chain, geometries, transfers, followers, point=POINT, code=MID_CODE, band=BAND):
     """Output noise in A rms over the band, split into thermal and flicker parts and by source.
 
     Every source ahead of the squarer/divider sees that loop's measured response from AZ
     to OUTH; the geometric-mean loop is taken as flat over the band. A group of units has
-    the gate noise of one unit over their number. A feeder's drain
-    noise is held back by its follower, whose loop gain falls as gm / (2 pi f C) with C the
-    capacitor on the feeder gate, so only jf / (jf + gm / 2 pi C) of it reaches the loop."""
+    the gate noise of one unit over their number. A feeder's drain noise is held back by
+    its follower, whose loop gain is gm Z with Z = R + 1 / (j 2 pi f C) the network on the
+    feeder gate, so only jf / (jf (1 + gm R) + gm / 2 pi C) of it reaches the loop."""
     ix, iy, iw = point
     operating = operating_point(chain, ix, iy, iw, code)
     frequencies = _frequencies(band)
@@ -280,8 +301,10 @@ def output_noise(chain, geometries, transfers, capacitors, point=POINT, code=MID
         if source.feeder:
             current = unit_current(source, operating)
             thermal, flicker = geometry.current_noise(current, frequencies)
-            crossover = geometry.gm_over_i_at(current) * current / (2 * math.pi * capacitors[source.name])
-            follower = np.abs(1j * frequencies / (1j * frequencies + crossover)) ** 2
+            resistance, capacitance = followers[source.name]
+            transconductance = geometry.gm_over_i_at(current) * current
+            crossover = transconductance / (2 * math.pi * capacitance)
+            follower = np.abs(1j * frequencies / (1j * frequencies * (1 + transconductance * resistance) + crossover)) ** 2
             gain = sensitivity(chain, source, geometries, point, code) ** 2 * follower
         else:
             current = unit_current(source, operating)

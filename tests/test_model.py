@@ -244,21 +244,137 @@ def test_model_bench_lists_every_block_it_simulates():
 def test_device_runs_copy_the_core_device_sizes():
     def sizes(text, name):
         fields = next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
-        return fields[5], sorted(field for field in fields[6:] if "=" in field)
+        values = dict(field.split("=") for field in fields[6:] if "=" in field)
+        return fields[5], {key: float(value) for key, value in values.items()}
+
+    # the core rounds some perimeters to 0.1 um
+    def same(text, name, drawn, drawn_name):
+        kind, values = sizes(text, name)
+        drawn_kind, drawn_values = sizes(drawn, drawn_name)
+        return kind == drawn_kind and values == pytest.approx(drawn_values, abs=0.05)
+
+    cells = {}
+    for cell in ("core", "bias"):
+        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+            cells[cell] = handle.read()
+    core = cells["core"]
+    deck = run_model.device_deck("h", "n", 1.8)
+    assert same(deck, "xmd", core, "XGMX")
+    assert same(deck, "xpc", core, "XSMY")
+    assert same(deck, "xgm_sink", core, "XGSX")
+    assert same(deck, "xsd_sink", core, "XSSX")
+    for copy in ("XXQ3", "XYQG", "XSAG", "XWQG", "XWH1", "XWFX1"):
+        assert same(deck, "xunitc", core, copy), copy
+    assert same(deck, "xgeneratorc", core, "XGZG")
+    assert same(deck, "xoutputc", core, "XSOG")
+    assert same(deck, "xoutputc", core, "XSH1")
+    geometries = run_model.geometry_deck("h", "n")
+    assert same(geometries, "xloop", core, "XGM3")
+    assert same(geometries, "xunit", core, "XXD1")
+    assert same(geometries, "xgenerator", core, "XGZD")
+    assert same(geometries, "xoutput", core, "XSO1")
+    assert same(geometries, "xgm_sink", core, "XGSY")
+    assert same(geometries, "xsd_sink", core, "XSSO")
+    assert same(geometries, "xbias_unit", cells["bias"], "XMR1")
+    assert same(geometries, "xrounding", core, "XWRS1")
+    assert same(geometries, "xfeeder_gm", core, "XGFP")
+    assert same(geometries, "xfeeder_sdx", core, "XSFP")
+    assert same(geometries, "xfeeder_sdq", core, "XSFQ")
+
+
+def test_follower_runs_copy_the_core_gate_networks():
+    def fields(text, name):
+        return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
     with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
         core = handle.read()
-    deck = run_model.device_deck("h", "n", 1.8)
-    assert sizes(deck, "xmd") == sizes(core, "XGMX")
-    assert sizes(deck, "xpc") == sizes(core, "XSMY")
-    assert sizes(deck, "xgm_sink") == sizes(core, "XGSX")
-    assert sizes(deck, "xsd_sink") == sizes(core, "XSSX")
-    assert sizes(deck, "xunitc") == sizes(core, "XXQ3")
-    assert sizes(deck, "xw_unitc") == sizes(core, "XWQG")
-    assert sizes(deck, "xgeneratorc") == sizes(core, "XGZG")
-    geometries = run_model.geometry_deck("h", "n")
-    assert sizes(geometries, "xfeeder_gm") == sizes(core, "XGFP")
-    assert sizes(geometries, "xfeeder_sd") == sizes(core, "XSFQ")
+    deck = run_model.follower_deck("h", "n")
+    for name, capacitor, resistor in (("gm_feeder_p", "XGCX", "XGRX"), ("gm_feeder_q", "XGCY", "XGRY"),
+                                      ("sd_feeder_p", "XSCX", "XSRX"), ("sd_feeder_q", "XSC3", None)):
+        assert fields(deck, f"x{name}c")[3:] == fields(core, capacitor)[3:], name
+        if resistor:
+            drawn = fields(core, resistor)
+            assert drawn[2:5] == ["VSS", "VDD", "VDD"], resistor
+            assert fields(deck, f"x{name}r")[5:] == drawn[5:], name
+        else:
+            assert fields(core, capacitor)[2] == "VDD"
+            assert fields(deck, f"x{name}c")[2] == "vdd"
+
+
+# CORE TOPOLOGY AS THE MODEL TAKES IT
+def core_devices():
+    with open(os.path.join(ROOT, "cells", "core.spice")) as handle:
+        rows = [line.split() for line in handle if line[:1] == "X"]
+    return [dict(name=row[0], drain=row[1], gate=row[2], source=row[3], kind=row[5],
+                 size=tuple(float(field.split("=")[1]) for field in row[6:8])) for row in rows]
+
+
+# legs under each sum node, by gate net and size, and the loop node above its cascode
+SUM_NODES = {
+    "XOC": ("GDX", {("XIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
+    "YOC": ("GDY", {("YIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
+    "GGK": ("GG", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
+    "GZD": ("GD3", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
+    "WHC": ("SDX", {("WIN", "unit"): 4, ("VBN", "sd_sink"): 1}),
+    "SGK": ("SG", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "unit"): 1, ("VBN", "sd_sink"): 1}),
+    "S3K": ("SD3", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "unit"): 1, ("VBN", "sd_sink"): 1}),
+    "SOC": ("SOD", {("SOD", "output"): 4, ("VBN", "sd_sink"): 1}),
+}
+# diode of each copied current: the node its units sit at, their number and size
+DIODES = {"XIN": ("XMC", 4, "unit"), "YIN": ("YMC", 4, "unit"), "AZ": ("SAC", 4, "unit"), "WIN": ("WMC", 8, "unit"),
+          "GD3": ("GZD", 1, "generator"), "SOD": ("SOC", 4, "output")}
+
+
+def drawn_size(table):
+    sizes = {**{name: entry[:2] for name, entry in run_model.UNITS.items()}, **run_model.SINKS}
+    return tuple(float(value) for value in sizes[table])
+
+
+def test_sum_node_legs_are_the_ones_the_model_sums():
+    devices = core_devices()
+    for node, (above, legs) in SUM_NODES.items():
+        drawn = {}
+        for device in devices:
+            if device["drain"] == node and device["source"] == "VSS":
+                drawn[(device["gate"], device["size"])] = drawn.get((device["gate"], device["size"]), 0) + 1
+        assert drawn == {(gate, drawn_size(table)): count for (gate, table), count in legs.items()}, node
+        cascodes = [device for device in devices if device["source"] == node]
+        assert [(c["gate"], c["drain"]) for c in cascodes] == [("VCL", above)], node
+
+
+def test_every_copy_is_referred_to_its_diode_at_the_diode_cascode_source():
+    devices = core_devices()
+    for gate, (node, units, table) in DIODES.items():
+        diode = [device for device in devices if device["gate"] == gate and device["drain"] == node]
+        assert len(diode) == units and {device["size"] for device in diode} == {drawn_size(table)}, gate
+        cascode = [device for device in devices if device["source"] == node]
+        assert len(cascode) == 1 and cascode[0]["gate"] == "VCL" and cascode[0]["drain"] == gate, gate
+
+
+def test_block_runs_record_nets_of_the_core():
+    nets = {net for device in core_devices() for net in (device["drain"], device["gate"], device["source"])}
+    for node in run_model.GM_NODES + run_model.GM_PORTS + run_model.SD_NODES + run_model.SD_PORTS:
+        assert node.upper() in nets, node
+    assert "VCL" in subcircuit_ports("core")
+
+
+def flat_table(currents):
+    return model.DrainTable(np.array(currents), np.array([0.05, 1.35]), np.ones((len(currents), 2)))
+
+
+def recorded_nodes(names, voltage=0.4):
+    axis = np.array([1e-7, 1e-4])
+    return model.NodeMap(axis, axis, {name: np.full((2, 2), voltage) for name in names})
+
+
+def test_loops_read_only_the_nodes_that_the_block_runs_record():
+    sink = model.SinkTable(np.array([0.05, 1.35]), np.array([1.4e-6, 1.4e-6]))
+    gm = model.GeometricMean(KNOWN, flat_table([1e-7, 1e-4]), flat_table([1e-8, 1e-4]), flat_table([1e-8, 1e-4]), sink,
+                             recorded_nodes(run_model.GM_NODES + run_model.GM_PORTS))
+    assert gm.solve(2e-6, 8e-6) > 0
+    sd = model.SquarerDivider(KNOWN, flat_table([1e-7, 1e-4]), flat_table([1e-8, 1e-4]), flat_table([1e-9, 1e-4]), sink,
+                              recorded_nodes(run_model.SD_NODES + run_model.SD_PORTS))
+    assert sd.solve(5e-6, 10e-6) > 0
 
 
 # BAD INPUT MUST FAIL
