@@ -138,8 +138,8 @@ class DrainTable:
 
     One row per reference current; the reference is a diode (drain at gate) for the loop
     devices and nfet units, so a leg's gain is ratio(V_copy) / ratio(V_reference).
-    The legs sit on the knee, where a linear interpolation between 25 mV steps is off
-    by 0.1 %, so the table is resampled once by monotone cubics in voltage and log current."""
+    The legs sit on the knee, where the ratio bends between the measured 25 mV steps, so
+    the table is resampled once by monotone cubics in voltage and log current."""
 
     currents: np.ndarray
     voltages: np.ndarray
