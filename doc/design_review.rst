@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. For those two groups the fix column gives the planned fix.
+The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. The headroom revision answered both groups (the note Headroom revision: cascodes under the floating nodes).
 
 A failing case keeps the figures that showed it. The other columns name the row, testbench or test that covers the case instead of repeating its figure, and the figures are in the README's results table, from the whole sign-off run named there. Status is as of that run.
 
@@ -17,8 +17,8 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R1
      - pfet_01v8 loop at ss, 0 °C, 1.71 V: VSG of 1.6 V at 10 uA leaves no room for feeder, gate offset and sink
      - serious
-     - Loop devices are pfet_01v8_lvt 10/8 um, each in its own well with source tied to bulk, as the README states. The standing-current sinks are single long nfets, and those on GG sit behind one cascode. The geometric-mean feeders are 64/1 um in triode and the squarer/divider feeders 16/1 um. Met at every corner
-     - ``headroom`` (project row ``loop_headroom``), ``static_error``
+     - Loop devices are pfet_01v8_lvt 20/8 um, each in its own well with source tied to bulk, as the README states. Every sum node has one cascode on VCL over its legs and sinks, and the feeders (32/1 um, 12/1 and 64/1 um) stay saturated on their replica biases. Met at every corner
+     - ``headroom`` (project rows ``loop_headroom``, ``stack_headroom``), ``static_error``
    * - R2
      - Square-law departure at unequal inputs and a truncating SAR exceed 2.5 % FS at the grid corners
      - serious
@@ -27,12 +27,12 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R3
      - Squarer/divider copied from the geometric-mean loop latches up, since more My current raises the error node
      - serious
-     - The squarer/divider's My drain feeds a diode whose copies raise both sums, a positive loop with gain sqrt(Iy')/(sqrt(Ix') + sqrt(Iy')) below one, and the M3 follower, not My, sets Q. Both followers are compensated, the X follower through a triode pfet in series with its capacitor (V5). Met at every corner. The second stable state that a lower cascode bias exposes is case L3
-     - ``stability`` (``sd_phase_margin``), ``startup`` (``startup``)
+     - The squarer/divider's My drain feeds a diode whose copies raise both sums, a positive loop with gain sqrt(Iy')/(sqrt(Ix') + sqrt(Iy')) below one, and the M3 follower, not My, sets Q. Both followers are compensated, the X follower through a triode pfet in series with its capacitor (V5). Met at every corner. The second stable state that a lower cascode bias exposed is case L3
+     - ``stability`` (``sd_phase_margin``), ``startup`` (``startup``), ``recovery`` (``recovery_hysteresis``, ``recovery_time``)
    * - R4
      - NMOS Iw copies on NMOS input diodes pull the X node to VSS in calibration and rail the code
      - serious
-     - X and Y calibration copies are folded through a high-swing PMOS cascode and source into the input diodes, and the pin current is parked in a matched dummy diode. The nominal calibration ends inside the code range at every corner. Samples that rail under mismatch are case L4
+     - X and Y calibration copies are folded through a high-swing PMOS cascode and source into the input diodes, and the pin current is parked in a matched dummy diode. The nominal calibration ends within 16 ± 2 at every corner. Samples that rail under mismatch are case L4
      - ``chain`` (prints the calibrated code), ``mismatch`` (each sample's final code), ``recal`` (``recalibration``)
    * - R5
      - A 10 MΩ source shunt loses 8 % of a 1 uA input
@@ -52,7 +52,7 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R8
      - Whole sign-off run over the 240 CPU-minute budget
      - serious
-     - Mismatch at tt only, samples start from the operating point and stop once the after-trim window has settled (M1), and no fault is planted on chain or mismatch. The documents hold no wall time for the last whole run
+     - Mismatch at tt only, samples start from the operating point and stop once the after-trim window has settled (M1), and no fault is planted on chain or mismatch. The whole run of ``signoff/putratio.toml`` takes about 11 minutes of wall time on 8 cores
      - ``.ci/run`` prints its wall time
    * - R9
      - Comparator kickback and VMID movement
@@ -62,13 +62,13 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R10
      - Loop offsets against speed
      - minor
-     - 10/8 um loop devices (80 um²). The spread before trim still needs the wider span of V3, and the band after trim misses ``mismatch_after_trim``. Open under L4, W3 and W4
+     - 20/8 um loop devices (160 um²). The spread before trim still needs the wider span of V3, and the band after trim misses ``mismatch_after_trim``. Open under L4, W3 and W4
      - ``mismatch`` (``mismatch_after_trim``, ``mismatch_before_trim``), ``model`` (``model_mismatch_after_trim``)
    * - R11
      - Ripple budget had no margin
      - minor
-     - The allocation is kept at 1.5 uA/V (``supply_rejection``). The trim DAC's units drain into self-biased cascodes and its splitters sit in a filtered well, so its output follows VDD. The ripple and supply-rejection rows are missed at every corner, and the floor that causes it is case L1
-     - ``ripple`` (``supply_ripple``), ``supply`` (``supply_rejection``), both in ``signoff/pending``
+     - The allocation is kept at 1.5 uA/V (``supply_rejection``). The trim DAC's units drain into self-biased cascodes and its splitters sit in a filtered well, so its output follows VDD. The floor that held the ripple up is case L1. Met at every corner since the headroom revision
+     - ``ripple`` (``supply_ripple``), ``supply`` (``supply_rejection``, ``supply_floor``)
    * - R12
      - trim_up had 0.5 % margin
      - minor
@@ -77,8 +77,8 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R13
      - Input mirror τ of 0.41 us at 1 uA with a 1 pF pin
      - minor
-     - The step budget carries the input mirror. Met at ss_cold. A falling step has no row yet (L2)
-     - ``step`` (``settle``)
+     - The step budget carries the input mirror. Met at ss_cold. The falling step of L2 is open
+     - ``step`` (``settle``), ``fall`` (``fall_settle``, in ``signoff/pending``)
    * - S1
      - The drawn core (both loops, sinks, sum legs, Iw replica legs) matches no subcircuit, so LVS and extracted simulation cannot replace it and rows bound to the extracted core would pass on schematics
      - serious
@@ -87,7 +87,7 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - V1
      - Ripple at (10, 5, 5): 1.8 uA/V floor at tt with a 3.5 uA/V peak near 1 MHz (6.1 at ss_cold); bias and geometric-mean loop alone 17 and 20 uA/V at 1 MHz
      - serious
-     - Measured again after the partition by the ``supply`` testbench and ``make supply-split``. The geometric-mean side does carry ripple at 1 MHz, and the note that called it quiet was corrected. Wider input steering switches (w = 16 um) removed the ss_cold resonance, and the squarer/divider zero removed the 1 MHz peak. Cascodes under SG and SD3 lowered the floor but compressed the output at ss_cold and were not kept (the note Core revision: headroom, floating gate legs and supply path, attempt 4). Not met, and the floor is case L1
+     - Measured again after the partition by the ``supply`` testbench and ``make supply-split``. The geometric-mean side does carry ripple at 1 MHz, and the note that called it quiet was corrected. Wider input steering switches (w = 16 um) removed the ss_cold resonance, and the squarer/divider zero removed the 1 MHz peak. Cascodes under SG and SD3 on the old VCN lowered the floor but compressed the output at ss_cold (the note Core revision: headroom, floating gate legs and supply path, attempt 4). With every cascode on VCL the floor and the ripple are met at every corner (L1)
      - ``supply`` (project row ``supply_rejection``), ``ripple`` (``supply_ripple``), ``make supply-split``
    * - V2
      - Second harmonic of 42 % in the ss_cold ripple output: a device leaves saturation at the 1.66 V trough
@@ -102,12 +102,12 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - V4
      - (10, 10, 5) compresses at ss_cold (-3.26 % FS)
      - serious
-     - Wide geometric-mean feeders (64/1 um) with a higher VB (3.25/8 um replica) and a cascode under GG. The squarer/divider keeps its feeders. Met at every corner on the extracted core
+     - Saturated geometric-mean feeders (32/1 um) on a 3.25/8 um VB replica, 20/8 um loop devices and a cascode on VCL under every sum node. Met at every corner on the extracted core
      - ``chain`` (``static_error``), ``headroom`` (``loop_headroom``)
    * - V5
      - Squarer/divider phase margin read at a cut whose opened circuit has a right-half-plane pole
      - serious
-     - ``benches/stability.py`` reads each follower at an opened cut only where the opened circuit has no right-half-plane pole, and from the closed-loop poles otherwise (the note Loop stability of the followers, section Method). The squarer/divider X follower carries a triode pfet of about 16 kΩ (1.5/1.4 um) in series with a 48 um capacitor, sized on the extracted core (the note Core revision: headroom, floating gate legs and supply path, attempt 6). Met at every corner
+     - ``benches/stability.py`` reads each follower at an opened cut only where the opened circuit has no right-half-plane pole, and from the closed-loop poles otherwise (the note Loop stability of the followers, section Method). The squarer/divider X follower carries a triode pfet of about 14 kΩ (1.5/1.2 um) in series with a 50 um capacitor, sized on the extracted core (the note Headroom revision: cascodes under the floating nodes). Met at every corner
      - ``stability`` (``gm_phase_margin``, ``sd_phase_margin``), ``tests/test_stability.py``
    * - V6
      - ``benches/stability.sp`` carried its own copy of the top level
@@ -117,23 +117,23 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - P1
      - Cascodes under G do not fit at the 1.66 V trough without room from the feeders
      - serious
-     - Geometric-mean feeders 64/1 um in triode, VB replica 3.25/8 um. The GG cascode on VCN still sits in triode at ss_cold (T1), and the room that real cascodes need is case W2
-     - ``headroom`` (``loop_headroom``)
+     - The room came from 20/8 um loop devices and a low cascode bias VCL (W2). Met at every corner
+     - ``headroom`` (``loop_headroom``, ``stack_headroom``)
    * - P2
      - Matched leg area on G brings the ripple back through its capacitance
      - serious
-     - The legs on GG sit behind one cascode, and the layout shields the floating and follower nets with VDD (the note Core layout and supply ripple). The floor still misses (T1, L1)
+     - The legs of each sum node sit behind one cascode on VCL, and the layout shields the floating and follower nets with VDD (the note Core layout and supply ripple). Met at every corner
      - ``supply`` (``supply_rejection``) and ``ripple`` (``supply_ripple``) on the extracted core
    * - P3
      - The loop devices set the spread before trim
      - serious
-     - DAC span widened to ±8 % of Iz (V3). The loop devices stay 10/8 um, since longer ones slow the step and the calibration. Open under L4 and W3
+     - DAC span widened to ±8 % of Iz (V3). The loop devices grew to 20/8 um in W, not in L, since longer ones slow the step and the calibration. Open under L4 and W3
      - ``mismatch`` rows, ``dac`` rows
    * - P4
      - The squarer/divider output path cannot stay saturated at 20 uA, ss_cold, 1.66 V
      - serious
-     - The static error at ss_cold is met without it (V4). Wide squarer/divider feeders with VBS replicas of 5/8 and 6/8 um were tried together with the SG and SD3 cascodes, left (10, 10, 5) compressed at ss_cold and were not kept. The room for those cascodes is case W2
-     - ``static_error``, ``headroom`` (``loop_headroom``)
+     - Squarer/divider feeders of 12/1 and 64/1 um on a 7.5/8 um VBS replica, with the SG, SD3 and SOD cascodes on VCL (W2). Met at every corner
+     - ``static_error``, ``headroom`` (``loop_headroom``, ``stack_headroom``), ``overload``
    * - P5
      - Drawing the core breaks the headroom and model testbenches
      - serious
@@ -142,22 +142,22 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - T1
      - The GG cascode on VCN (about 1.2 V at ss, 0 C) puts GGK near 0.44 V, while GG falls to 0.25 V at (1, 10) at the trough, so the cascode sits in triode and its node's capacitance lands on GG
      - serious
-     - Confirmed. Without the cascode the floor is lower, but the ss_cold grid error exceeds the ``static_error`` limit, so the cascode is kept. A low bias for this cascode alone put the sinks on GG in triode, so the planned fix moves every leg drain down together on a low cascode bias (W2)
-     - ``supply`` (``supply_rejection``), ``static_error``, ``ripple`` (``supply_ripple``)
+     - Confirmed. A low bias for this cascode alone put the sinks on GG in triode, so every leg drain moved down together on the low cascode bias VCL (W2). Met at every corner
+     - ``supply`` (``supply_rejection``, ``supply_floor``), ``static_error``, ``ripple`` (``supply_ripple``), ``headroom`` (``stack_headroom``)
    * - T2
      - The floor of 2.7 / 2.9 / 2.4 uA/V misses the ripple row at every corner
      - serious
-     - Partly repaired by the steering switches (V1) and the squarer/divider zero, which removed the 1 MHz peak. What is left is the floor, still missed at every corner (L1, W1)
+     - The steering switches (V1) and the squarer/divider zero removed the 1 MHz peak, and the cascodes on VCL the floor (L1, W1). Met at every corner
      - ``ripple`` (``supply_ripple``), ``supply`` (``supply_rejection``)
    * - T3
      - Squarer/divider margin about 40 deg, geometric-mean margin not rescaled for the wider feeders
      - serious
-     - Geometric-mean Y capacitor 80 um and X capacitor 60 um, the latter for the ff, 85 °C, 1.71 V crossing, and the squarer/divider zero of V5. Met at every corner on the extracted core and at the four crossings
+     - Geometric-mean X and Y capacitors of 65 and 85 um, each in series with a triode pfet 6/1 um, and the squarer/divider zero of V5. Met at every corner on the extracted core. The crossings were last run on the previous revision (the note Corner crossings)
      - ``stability`` (``gm_phase_margin``, ``sd_phase_margin``), ``make crossings``
    * - T4
      - Codes 12 / 17 / 7 leave ff_hot outside 16 ± 4, so 1 to 4 of 30 samples can rail there
      - serious
-     - Not repaired. The mismatch rows run at tt, where the nominal code leaves room on both sides. Centring by the sum-leg cascodes is case L4
+     - The cascoded sum legs centred the nominal codes at 16, 18 and 14. Samples that still rail are case L4
      - ``mismatch`` rows, the calibrated code printed by ``chain``
    * - T5
      - One LSB is now 1.04 % of reading, so half an LSB (0.52 % FS at full scale) overruns the static allocation of 0.4
@@ -167,8 +167,8 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - T6
      - Follower drains cascoded on VCN sit at the knee at ss_cold with the wide feeders
      - minor
-     - Same cure as T1, planned with W2. ``loop_headroom`` is met at ss_cold on the extracted core
-     - ``headroom`` (``loop_headroom``)
+     - Same cure as T1: the follower drains XOC, YOC, WHC and SOC sit on VCL cascodes. Met at every corner
+     - ``headroom`` (``loop_headroom``, ``stack_headroom``)
    * - M1
      - The mismatch testbench reads its after-trim window 0.75 to 1.15 us after calibration ends, while the output at (10, 2, 5) is still settling from the calibration copies to the pins; the 30 samples averaged +2.99 % of reading against +0.45 % settled
      - serious
@@ -177,55 +177,55 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - L1
      - The ripple is the DC floor, and the bias block is part of it. At (10, 5, 5), tt, \|ΔIout/ΔVDD\| is 2.70 uA/V at 1 kHz and 2.77 uA/V at 1 MHz, and rippled alone at 1 kHz the core gives 1.9 uA/V and the bias 1.1
      - serious
-     - Real cascodes under GG, SG and SD3 and on the bias block's replica sinks, so that core and bias together leave a floor of at most 1.0 uA/V. Open, in the headroom revision
-     - ``supply_ripple`` and ``supply_rejection`` on the extracted core
+     - One cascode on VCL under every sum node of both loops, and cascodes on the bias block's replica sinks XNB and XNS. Saturated feeders keep VDD off the loops. Met at every corner
+     - ``supply`` (``supply_rejection``, ``supply_floor``, the floor printed per corner), ``ripple`` (``supply_ripple``), on the extracted core
    * - L2
      - Low outputs are read before they settle. In the chain at every corner, (1, 1), (2, 1) and (2, 2) move by 0.16 to 0.46 % FS between the windows 1.2 us and 0.4 us before the end of their 3 us dwell, and no row covers a falling step
      - serious
-     - A falling-step row (Ix from 10 to 1 uA at ss_cold, within 1 % in 1.5 us), and grid readings that are shown to have settled. Open, in the headroom revision
-     - project rows ``fall_settle`` (falling step) and ``grid_drift`` (the chain's drift between its windows), to be added
+     - The chain's dwells at the low points grew to 3.5 to 6 us, and the chain prints its largest drift in the last microsecond, which is met. The falling step misses 1.5 us at ss_cold after five recorded attempts, because the squarer/divider loop is slow at its lowest output. Open for the falling step
+     - ``chain`` (project row ``grid_drift``), ``fall`` (project row ``fall_settle``, in ``signoff/pending``)
    * - L3
      - The second stable state of the squarer/divider output generator is untested. With a lower cascode bias the loop latched at 34 to 37 uA at every input, and its positive loop gain is 0.5 at the calibration point and about 0.67 at (10, 10, 5)
      - serious
-     - A recovery testbench that sweeps a forced current into the output diode node and back, which must show no hysteresis, and runs a transient from the latched state. Open, in the headroom revision
-     - project rows ``recovery_hysteresis`` and ``recovery_time`` at every corner, to be added
+     - The SOD cascode is 64/0.5 um so that it keeps its VGS at the top of the range, where a 16/1 um one latched near 90 uA at ff_hot. The recovery testbench sweeps a forced current into SOD up to 40 uA and back, and releases it from the state that holds the output at twice full scale and from the top of the sweep. Met at every corner, the return from the top printed
+     - ``recovery`` (project rows ``recovery_hysteresis``, ``recovery_time``, stretch row ``recovery_time_from_top``), ``overload``
    * - L4
      - Samples still rail. Three of 30 samples end at code 0, the model rails 18 of 300 draws at tt and 39 at ff_hot, and the nominal codes are 12 / 17 / 7
      - serious
-     - The nominal code is centred by cascoding the sum legs, and the spread before trim is cut in both of its halves, the loop devices and the rest. Open, in the headroom revision
-     - ``mismatch_after_trim``, with each sample's final code in the ``mismatch`` log
+     - The cascoded sum legs centred the nominal codes at 16, 18 and 14. The spread before trim is not yet cut, so samples still rail and ``mismatch_after_trim`` is missed. Open
+     - ``mismatch`` (``mismatch_after_trim``, each sample's final code in its log), ``model`` (``model_mismatch_after_trim``), ``chain`` (the calibrated code)
    * - L5
      - The documents disagree with the netlists and with each other. The review table copied figures of earlier runs (3.26 % FS, 46 to 52 deg, code 13, a ripple of 3.6 %), the compensation note gave 42 um and l = 1.15 um where the core has 48 um and l = 1.4 um, the comparator's reference offset read Iw/190, Iw/192 or Iw/256 from one document to the next, and notes cited other files by name
      - minor
-     - The review table names the row, testbench or test that covers each case instead of its figure, a note whose figures belong to an earlier revision says so in its first line, and documents cite one another by title and section. Applied to the present documents. Open, in the headroom revision
+     - The review table names the row, testbench or test that covers each case instead of its figure, a note whose figures belong to an earlier revision says so in its first line, and documents cite one another by title and section. The compensation values and the comparator's reference offset (about Iw/190, from the rounding pair) were brought to the netlists. Applied to the present documents
      - reading at the next review
    * - L6
      - The layout script grew into a router. ``layout/core.py`` holds about 1,200 lines of channels, trunk placement and tiers, where the core needs a short script that draws its matching
      - minor
-     - A small shared module for device cells and straps, and a short script for each block, once the next blocks are drawn. Open, in the headroom revision
+     - Not done. The core is still the only drawn block and its script was extended for the revised netlist, so the split into a shared module and short block scripts waits for the next drawn block. Open
      - reading at the next review
    * - W1
      - The floor budget left the bias out. At tt, (10, 5, 5) and 1 kHz, the core at 1.0 uA/V with the bias unchanged at 1.1 uA/V gives about 1.8 uA/V in all, above the 1.5 uA/V of the project row
      - serious
-     - The bias block's replica sinks are cascoded, and core and bias together hold the 1.0 uA/V budget. Open, in the headroom revision
-     - ``supply`` (``supply_rejection``)
+     - The bias block's replica sinks XNB and XNS are cascoded on VCL, and its VB replica was narrowed so that the geometric-mean feeders saturate. XNP stays uncascoded, because a cascode there gave a dead start. Core and bias together hold the 1.0 uA/V floor. Met at every corner
+     - ``supply`` (``supply_floor``, ``supply_rejection``), ``startup``
    * - W2
      - No room under SG and GG for the cascodes. At ss_cold, 1.66 V and (10, 10, 5), SG sits at 0.15 to 0.25 V and GG near 0.20 V, while a 2/4 um leg at 2.5 uA needs 0.19 V of VDSAT and its cascode another 0.11 V. Wider squarer/divider feeders leave SG only 0.1 V
      - serious
-     - Legs are sized for a VDSAT of at most 0.12 V and cascodes for at most 0.08 V, and the leg drains sit at VDSAT + 40 mV, set by a low cascode bias VCL. The rest of the room comes from wider loop devices, which lower VSG at the top current and lift VB, GG and SG together, as far as the grid error allows. Open, in the headroom revision
-     - the extended ``headroom`` testbench (``loop_headroom``), ``static_error``
+     - Loop devices 20/8 um lift VB, GG and SG. The legs are 8/4 um units (4/2 um in the output family) and the cascodes 8/0.5 um, on VCL from a 0.6/1 um diode, so every leg drain sits at least 40 mV above its VDSAT. Met at every corner. The VDSAT targets themselves (0.12 and 0.08 V) are printed as stretch rows and are exceeded at ff_hot
+     - ``headroom`` (``loop_headroom``, ``stack_headroom``, stretch rows ``stack_leg_vdsat`` and ``stack_cascode_vdsat``), ``static_error``
    * - W3
      - Larger loop devices alone do not stop the railing, and they cost settling. The model splits the spread before trim evenly between the loop devices and the rest, and at 20/16 um each gate node carries about 3.5 pF, which takes the calibration time constant to about 0.24 us against 0.2 us
      - serious
-     - Both halves of the spread are cut, the loop devices grow in W rather than in L, and the calibration time constant, both steps and every phase-margin point are checked again on the extraction after each change. Open, in the headroom revision
+     - The loop devices grew in W to 20/8 um. The calibration time, the rising step and every phase-margin point are met on the extraction, the falling step is not (L2), and the spread of the rest is not yet cut (L4). Open
      - ``mismatch_after_trim``, ``settle``, ``fall_settle``, ``cal_time``, ``gm_phase_margin``, ``sd_phase_margin``
    * - W4
      - The after-trim target left groups unsized and no margin for the mean. At tt, 30 samples at (10, 2, 5), the W diode, the X copy and the X and Y diodes already make 0.58 % RSS, so with every named group on target σ is about 0.87 %, and 0.45 + 3 × 0.87 is more than 3. Sizing the calibration-only legs up tenfold would put about 45 pF on WIN and 53 pF on FX and FY
      - serious
-     - The model's σ is held to at most 0.75 % and its \|mean\| to at most 0.3 % at every corner, every group above 0.2 % is sized, the calibration-only devices run at high overdrive, and the calibration windows and the late-IW recalibration are checked again. Open, in the headroom revision
+     - Not started in this revision, which changed only the unit sizes that the headroom needed. The model now carries every group of the revised netlist, the rounding pair and the bias reference among them. Open
      - ``mismatch_after_trim``, ``recal`` (``recalibration``), ``cal_time``
    * - W5
      - The recovery test could not fail, or could not pass. At (1, 1, 5) the output is cut off at every corner, so a band of 1 % of its value lies below the simulator's tolerance
      - minor
-     - The recovery testbench runs at (2, 10, 5) and (10, 10, 5), sweeps a forced current up and back for hysteresis, and starts once from the latched state. Open, in the headroom revision
+     - The recovery testbench runs at (2, 10, 5) and (10, 10, 5), where the output is well above the simulator's tolerance. Met
      - ``recovery_hysteresis``, ``recovery_time``

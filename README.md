@@ -14,43 +14,51 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
  │ squarer/divider loop ──Iout/2 generator                  │──Iout/2──►[mirror_out 1:2]──► IOUT
  └──────────────────────────────────────────────────────────┘                     │ cal
         IW ──►(core W mirror)──replica legs──►[mirror_w fold, switch]──Iw + Iw/190──►[comparator]──CMP──►[cal_sar]
-     IBIAS ──►[bias]──VB, VBS, VCN, VCP, VBP, VMID, standing currents                                      │
+     IBIAS ──►[bias]──VB, VBS, VCL, VCP, VBP, VMID, standing currents                                      │
    CLK, PG ─────────────────────────────────────────────────────────────────────────────────────────►[cal_sar]──► CAL, HOLD, STROBE, T[4:0], DONE, RAIL
 ```
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 99b1188, SIGNOFF OPEN). The datasheet gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 67,005 um² and 5.1 pF of wiring.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 0b25344). That run ended SIGNOFF FAIL only because `signoff/pending` still held the two supply rows, which it met, and those rows have since been removed, so the same figures give SIGNOFF OPEN. The datasheet gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 108,349 um² and 7.5 pF of wiring.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.94 | 2.14 | 2.05 | met |
-| calibrated trim code | | 12 | 17 | 7 | |
-| calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
-| error at (10, 2, 5) after trim, mean ± 3σ (% of reading) | 3σ band within ±3 | -5.90 to +6.95 | | | pending |
-| error at (10, 2, 5) before trim, mean ± 3σ (% of reading) | printed | -24.5 to +27.6 | | | |
-| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 2.72 | 2.71 | 2.35 | pending |
-| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 3.03 | 3.16 | 2.74 | pending |
-| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.12 | | met |
+| grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.96 | 1.96 | 1.94 | met |
+| calibrated trim code | | 16 | 18 | 14 | |
+| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.029 | 0.029 | 0.035 | met |
+| calibration time after PG (us) | ≤ 10 | 9.05 | 9.06 | 9.05 | met |
+| error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −6.35 to +5.55 | | | pending |
+| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −26.4 to +11.8 | | | |
+| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.25 | 1.38 | 1.07 | met |
+| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.33 | 1.46 | 1.20 | met |
+| \|ΔIout/ΔVDD\| at 1 kHz, core and bias (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | met |
+| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.34 | | met |
+| Ix step 10 to 1 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.42 | | pending |
 | supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 132 | | | met |
-| geometric-mean phase margin (deg) | ≥ 60 | 66.9 | 69.2 | 65.6 | met |
-| squarer/divider phase margin (deg) | ≥ 60 | 60.3 | 62.7 | 61.6 | met |
+| geometric-mean phase margin (deg) | ≥ 60 | 71.9 | 92.7 | 68.7 | met |
+| squarer/divider phase margin (deg) | ≥ 60 | 66.9 | 67.7 | 63.8 | met |
 | start-up from 0 V | started | yes | yes | yes | met |
+| output fold-back above full scale, Ix, Iy to 20 uA (% of full scale) | ≥ 0 | 0 | 0 | 0 | met |
+| hysteresis of a current forced into SOD, 0 to 40 uA and back (%) | ≤ 1 | 0 | 0 | 0 | met |
+| return from the output held at 40 uA (us) | ≤ 2 | 1.12 | 0.98 | 1.30 | met |
+| return from 40 uA forced into SOD (us) | printed | 2.85 | 2.44 | 3.26 | |
 | trim down / up (% of Iz) | ≥ 5 | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | met |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | met |
-| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 13.9 | 13.6 | 14.0 | |
-| output noise at (10, 2, 5), model estimate (nA rms) | printed | 13.8 | 13.6 | 13.9 | |
-| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.09 | 0.01 | 0.16 | met |
-| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.79 | 2.13 | 2.22 | met |
-| model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 6.10 | 10.0 | 9.05 | |
-| supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 210 | 55 | 295 | met |
+| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 14.2 | 14.3 | 14.0 | |
+| output noise at (10, 2, 5), model estimate (nA rms) | printed | 14.5 | 14.7 | 14.3 | |
+| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.06 | 0.01 | met |
+| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.80 | 1.78 | 1.89 | met |
+| model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 6.44 | 9.70 | 6.81 | |
+| supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 295 | 135 | 300 | met |
+| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 64 | 44 | met |
 | comparator decisions at ±¼ LSB | 2 of 2 | 2 | 2 | 2 | met |
 | trim code spread over three calibrations | 0 | 0 | 0 | 0 | met |
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
-| core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.37 | 11.0 | 6.31 | met |
+| core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.61 | 8.42 | 5.80 | met |
 
-The supply margin, supply rejection, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met and every part not built, with its reason. The layout is in `doc/core_layout.png`.
+The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
 
 ## Commands
 
@@ -76,9 +84,9 @@ The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Ica
 
 ## Deviation from the specification
 
-The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in the gm/ID summary, section Mirror devices), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um, the size used, needs 1.12 V there (1.17 V at 8/8 um). Each loop device sits in its own n-well with source tied to bulk.
+The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in the gm/ID summary, section Mirror devices), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um needs 1.12 V there (1.17 V at 8/8 um), and the 20/8 um size used needs less. Each loop device sits in its own n-well with source tied to bulk.
 
-The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ near 9 % of reading (8.68 % in the whole run above), mostly from the threshold mismatch of the lvt loop devices, and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
+The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ of 6 to 9 % of reading (6.38 % in the whole run above, 8.5 % in the model's 300 draws at tt), mostly from the threshold mismatch of the lvt loop devices, and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
 
 ## Layout of the repository
 

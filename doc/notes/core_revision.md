@@ -1,5 +1,7 @@
 # Core revision: headroom, floating gate legs and supply path
 
+The figures in this note come from the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), so they do not describe the present core.
+
 After the partition the core was revised against the plan's second budget (supply margin at VDD − 50 mV, |ΔIout/ΔVDD| ≤ 1.5 uA/V to 2 MHz with no peak over 2 dB, static error at ss_cold). Every figure below is from one `signoff sim signoff/putratio.toml BENCH --corner C --schematic` run of a scratch copy of the cells with the change applied, unless it says extracted. Grid error is the chain's `grid_error_fs_pct` (% of 20 uA), headroom the `headroom` testbench's supply margin, floor and worst the `supply` testbench at 1 kHz and up to 2 MHz.
 
 ## Starting point

@@ -1,5 +1,7 @@
 # Corner crossings
 
+The figures in this note come from the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), so they do not describe the present core.
+
 The three sign-off corners pair each process corner with one end of the supply and temperature ranges: ss with 1.71 V, 0 °C and slow passives, ff with 1.89 V, 85 °C and fast passives. The specification's ranges (1.71 to 1.89 V, 0 to 85 °C) also allow the other combinations, so each block's shortest testbench, and the loop testbenches, run once at four crossings before the corners count as closed. `make crossings` does it outside CI and collects signoff's own lines in `build/crossings/summary.txt`.
 
 `tools/crossings.toml` includes the sign-off configuration whole and adds only the four corners, so every testbench, row and limit is the one CI judges. It lives outside `signoff/` so that CI, which signs off every configuration there, does not repeat every testbench at seven corners.

@@ -5,7 +5,7 @@ The previous core left the supply floor at 2.4 to 2.9 uA/V, codes of 12 / 17 / 7
 Unless a line says otherwise, the figures below come from `signoff sim signoff/putratio.toml BENCH --corner C` runs of a scratch copy of the cells with the change applied, on the extracted core. They are single-bench runs, not the whole run. The final figures are in the README's results table.
 
 ## The design
-- Loop devices pfet_01v8_lvt 20/8 um in both loops (10/8 before). At 10 uA and ss_cold the wider device needs about 70 mV less VSG, which lifts VB, GG and SG by as much.
+- Loop devices pfet_01v8_lvt 20/8 um in both loops (10/8 before). The wider device needs less VSG at the top current, which lifts VB, GG and SG by as much.
 - Geometric-mean feeders 32/1 um, squarer/divider feeders 12/1 um (X) and 64/1 um (M3). The VB replica became 3.25/8 um and the VBS replica 7.5/8 um, so the feeders stay saturated at full scale.
 - Every cascode in the core is an nfet 8/0.5 um on VCL. The legs of one sum node share one cascode: GGK under GG, GZD under GD3 (shared with the Iz diode), XOC and YOC under the follower drains, SGK under SG, S3K under SD3, WHC under SDX and SOC under SOD. The SOD cascode is 64/0.5 um (see the latch below).
 - VCL comes from a diode-connected nfet 0.6/1 um fed by a 4/2 um pfet copy of VBP, which sets the leg drains 40 to 80 mV above their VDSAT at every corner.

@@ -1,5 +1,7 @@
 # Mismatch after trim
 
+The figures in this note come from the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), so they do not describe the present core.
+
 The mismatch testbench (30 fixed-seed samples at tt, (10, 2, 5), schematic) first gave a mean of -4.1 % and a standard deviation of 4.9 % of reading after calibration, against 3 % for three sigma. Before calibration the deviation was 9.5 %.
 
 ## Where the spread comes from

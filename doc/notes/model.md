@@ -48,7 +48,7 @@ A feeder's drain noise enters its loop's diode or M3 branch, held back by its fo
 The bench measures each network's series R and C at 1 MHz in its own run (about 2.9 to 3.4 kΩ on the geometric-mean gates and 13 to 16 kΩ on SDX between ff_hot and ss_cold). With the follower's loop gain gm·(R + 1/j2πfC), the part of the drain noise that reaches the loop is jf / (jf(1 + gm·R) + gm/2πC). The output noise is integrated from 10 Hz to 1 MHz, as in the `noise` testbench. The clocked comparator is outside the estimate, and so are the bias block and the calibration-only legs.
 
 ## Results
-Runs `signoff sim signoff/putratio.toml model --corner tt`, then `--corner ss_cold` and `--corner ff_hot`, on 006d9d9 after `make all`, core extracted, other blocks schematic. These are single-bench runs, not the whole run. The model, cells and benches of the runs are those of 006d9d9.
+Runs `signoff sim signoff/putratio.toml model --corner tt`, then `--corner ss_cold` and `--corner ff_hot`, on 006d9d9 after `make all`, core extracted, other blocks schematic. These are single-bench runs, not the whole run. The model, cells and benches of the runs are those of 006d9d9. The model testbench of the whole run at commit 0b25344 gave the same figures at every corner.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
