@@ -301,12 +301,13 @@ class GeometricMean:
 class SquarerDivider:
     device: object
     clm: DrainTable | None
-    unit: DrainTable | None       # nfet 8/4, scaled-Iz and W mirror units
+    unit: DrainTable | None       # nfet 8/4, scaled-Iz units
     generator: DrainTable | None  # nfet 4/2, the output generator
     sink: SinkTable | None
     nodes: NodeMap | None
     standing: float = 1.0e-6
     offset_voltage: float = 0.0
+    w_unit: DrainTable | None = None  # nfet 16/8, W mirror units
 
     def _voltages(self, iw, iaz):
         return None if self.nodes is None else self.nodes.at(iw, iaz)
@@ -328,7 +329,7 @@ class SquarerDivider:
             return my / 4 * gain * _leg(offsets, name)
 
         def eighths(units, node, name):
-            gain = 1.0 if self.unit is None else self.unit.gain(iw / 8, v[node], v["wmc"])
+            gain = 1.0 if self.w_unit is None else self.w_unit.gain(iw / 8, v[node], v["wmc"])
             return iw * units / 8 * gain * _leg(offsets, name)
 
         i_x = eighths(4, "whc", "sd_w_half") + sink("whc", "sd_sink_x")
@@ -521,9 +522,10 @@ def load_chain(path):
                                                   {k: np.array(v) for k, v in entry["voltages"].items()})
 
     def loop(kind, entry):
+        extra = {"w_unit": table(DrainTable, entry["w_unit"])} if "w_unit" in entry else {}
         return kind(device=Device(**entry["device"]), clm=table(DrainTable, entry["clm"]), unit=table(DrainTable, entry["unit"]),
                     generator=table(DrainTable, entry["generator"]), sink=table(SinkTable, entry["sink"]),
-                    nodes=nodes(entry["nodes"]), standing=entry["standing"], offset_voltage=entry["offset_voltage"])
+                    nodes=nodes(entry["nodes"]), standing=entry["standing"], offset_voltage=entry["offset_voltage"], **extra)
 
     chain = Chain(
         gm=loop(GeometricMean, parts["gm"]),

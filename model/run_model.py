@@ -11,7 +11,9 @@ from putratio_model import (  # noqa: E402
     CODES, FULL_SCALE, GRID, IW, MID_CODE, Chain, DrainTable, GeometricMean, ModelError, NodeMap, SinkTable,
     SquarerDivider, Table, TrimTable, fit_device, fit_loop, save_chain, thermal_voltage, worst,
 )
-from variation import POINT, SAMPLES, Geometry, fit_current_noise, mismatch_parts, mismatch_spread, output_noise  # noqa: E402
+from variation import (  # noqa: E402
+    POINT, SAMPLES, Geometry, budget, fit_current_noise, mismatch_parts, mismatch_spread, output_noise,
+)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SWEEP = [0.5e-6 + 0.25e-6 * k for k in range(59)]
@@ -23,28 +25,30 @@ LOOP_VSD = [0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9,
 UNIT_VD = [0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 UNITS = {
     # name: (w, l, per-unit currents)
-    "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X, Y, AZ and W units
+    "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X, Y and AZ units
+    "w_unit": (16, 8, [0.3e-6, 0.45e-6, 0.6e-6, 0.8e-6, 1e-6, 1.25e-6, 1.5e-6]),  # W mirror units, Iw/8 each
     "generator": (8, 2, [0.3e-6, 0.5e-6, 0.8e-6, 1.2e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]),       # Iz generator
     "output": (4, 2, [0.02e-6, 0.05e-6, 0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6]),  # squarer/divider output generator
 }
-SINKS = {"gm_sink": (4.5, 4), "sd_sink": (3.2, 4)}
+SINKS = {"gm_sink": (13.9, 16), "sd_sink": (9.2, 16)}
 
 # SIZES FOR MISMATCH AND NOISE
 GEOMETRIES = {
     # name: (kit device, w, l, per-unit currents)
     "loop": ("pfet_01v8_lvt", 20, 8, [1e-6, 3e-6, 12e-6]),
     "unit": ("nfet_01v8", 8, 4, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
+    "w_unit": ("nfet_01v8", 16, 8, [0.5e-6, 0.8e-6, 1.25e-6]),
     "generator": ("nfet_01v8", 8, 2, [0.4e-6, 2e-6, 6e-6]),
     "output": ("nfet_01v8", 4, 2, [0.1e-6, 0.8e-6, 3e-6]),
-    "gm_sink": ("nfet_01v8", 4.5, 4, [0.7e-6, 1.4e-6, 2.8e-6]),
-    "sd_sink": ("nfet_01v8", 3.2, 4, [0.5e-6, 1e-6, 2e-6]),
+    "gm_sink": ("nfet_01v8", 13.9, 16, [0.7e-6, 1.4e-6, 2.8e-6]),
+    "sd_sink": ("nfet_01v8", 9.2, 16, [0.5e-6, 1e-6, 2e-6]),
     "bias_unit": ("nfet_01v8", 4, 4, [0.6e-6, 1.25e-6, 2.5e-6]),
-    "rounding": ("nfet_01v8", 1, 5, [0.01e-6, 0.03e-6, 0.08e-6]),
+    "rounding": ("nfet_01v8", 1, 3.5, [0.01e-6, 0.03e-6, 0.08e-6]),
     "feeder_gm": ("pfet_01v8", 32, 1, [4e-6, 12e-6, 25e-6]),
     "feeder_sdx": ("pfet_01v8", 12, 1, [3e-6, 8e-6, 16e-6]),
     "feeder_sdq": ("pfet_01v8", 64, 1, [3e-6, 10e-6, 25e-6]),
     "dac_unit": ("pfet_01v8", 5.3, 4, [0.03e-6, 0.2e-6, 0.5e-6]),
-    "cal_copy": ("pfet_01v8", 32, 8, [1.25e-6, 2.5e-6, 5e-6]),
+    "cal_copy": ("pfet_01v8", 32, 16, [1.25e-6, 2.5e-6, 5e-6]),
     "out_mirror": ("pfet_01v8", 32, 2, [0.3e-6, 3e-6, 12e-6]),
 }
 NOISE_POINTS = 11  # dec 2 from 10 Hz to 1 MHz
@@ -427,7 +431,8 @@ def loop_runs(folder, header, netlist, device, clm, units, sinks):
     names = [f"sd_{i}_{j}" for i in range(len(SD_IW)) for j in range(len(SD_AZ))]
     names += [f"v{node}_{i}_{j}" for node in nodes for i in range(len(SD_IW)) for j in range(len(SD_AZ))]
     values = read_values(log, names)
-    sd = SquarerDivider(device, clm, units["unit"], units["output"], sinks["sd_sink"], node_map(values, SD_IW, SD_AZ, nodes))
+    sd = SquarerDivider(device, clm, units["unit"], units["output"], sinks["sd_sink"], node_map(values, SD_IW, SD_AZ, nodes),
+                       w_unit=units["w_unit"])
     # only the points inside the output range at each Iw enter the fit
     points = [(iw, iaz, values[f"sd_{i}_{j}"]) for i, iw in enumerate(SD_IW) for j, iaz in enumerate(SD_AZ)]
     points = [point for point in points if point[2] <= OUTH_LIMIT * IW / point[0]]
@@ -660,11 +665,21 @@ def main():
         print(f"model_mismatch_after_sigma_pct = {np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_after_3sigma_pct = {abs(np.mean(after)) + 3 * np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_codes_at_rail = {int(np.sum((codes == 0) | (codes == 31)))}")
+        parts = mismatch_parts(chain, geometries, coefficients)
         with open(os.path.join(folder, "mismatch_parts.csv"), "w") as handle:
             handle.write("source,before_sigma_pct,after_sigma_pct\n")
-            parts = mismatch_parts(chain, geometries, coefficients)
             for name, (share_before, share_after) in sorted(parts.items(), key=lambda item: -abs(item[1][1])):
                 handle.write(f"{name},{share_before:.4f},{share_after:.4f}\n")
+        rows = budget(parts, geometries)
+        with open(os.path.join(folder, "mismatch_budget.csv"), "w") as handle:
+            handle.write("group,devices,before_sigma_pct,after_sigma_pct\n")
+            for group, devices, share_before, share_after in rows:
+                handle.write(f"{group},{devices},{share_before:.4f},{share_after:.4f}\n")
+        for group, _, share_before, share_after in rows:
+            key = re.sub(r"[^a-z0-9]+", "_", group.lower()).strip("_")
+            print(f"budget_{key}_before_pct = {share_before:.4f}")
+            print(f"budget_{key}_after_pct = {share_after:.4f}")
+        print(f"budget_first_order_after_pct = {math.sqrt(sum(row[3] ** 2 for row in rows)):.4f}")
 
         total, thermal, flicker, parts = output_noise(chain, geometries, transfers, follower_runs(folder, header, netlist))
         log = run_ngspice(folder, "noise", noise_deck(header, netlist))

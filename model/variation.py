@@ -151,14 +151,14 @@ def sources():
 
     # W MIRROR, REPLICA AND REFERENCE LEGS
     items += [
-        Source("w_diode", "unit", 8, "iw", 1 / 8, {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
-        Source("w_half", "unit", 4, "iw", 1 / 8, {"sd_w_half": -1}, "sd"),
-        Source("w_sum_g", "unit", 1, "iw", 1 / 8, {"sd_w_g": -1}, "sd"),
-        Source("w_sum_3", "unit", 1, "iw", 1 / 8, {"sd_w_3": -1}, "sd"),
-        Source("w_reference", "unit", 8, "iw", 1 / 8, {"reference": -1}, "none"),
+        Source("w_diode", "w_unit", 8, "iw", 1 / 8, {"sd_w_half": 1, "sd_w_g": 1, "sd_w_3": 1, "reference": 1, "cal_x": 1, "cal_y": 1}, "sd"),
+        Source("w_half", "w_unit", 4, "iw", 1 / 8, {"sd_w_half": -1}, "sd"),
+        Source("w_sum_g", "w_unit", 1, "iw", 1 / 8, {"sd_w_g": -1}, "sd"),
+        Source("w_sum_3", "w_unit", 1, "iw", 1 / 8, {"sd_w_3": -1}, "sd"),
+        Source("w_reference", "w_unit", 8, "iw", 1 / 8, {"reference": -1}, "none"),
         Source("w_rounding", "rounding", 2, "rounding", 1, {"reference": -1}, "none", portion="rounding_share"),
-        Source("w_replica_x", "unit", 4, "iw", 1 / 8, {"cal_x": -1}, "none"),
-        Source("w_replica_y", "unit", 4, "iw", 1 / 8, {"cal_y": -1}, "none"),
+        Source("w_replica_x", "w_unit", 4, "iw", 1 / 8, {"cal_x": -1}, "none"),
+        Source("w_replica_y", "w_unit", 4, "iw", 1 / 8, {"cal_y": -1}, "none"),
         Source("cal_x_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_x": 1}, "none"),
         Source("cal_x_copy", "cal_copy", 2, "iw", 1 / 2, {"cal_x": -1}, "none"),
         Source("cal_y_diode", "cal_copy", 1, "iw", 1 / 2, {"cal_y": 1}, "none"),
@@ -250,6 +250,63 @@ def mismatch_parts(chain, geometries, coefficients, point=POINT, step=1e-4):
         target = source.effects.get("reference", 0) * scale(source, geometries, at_calibration) * step
         parts[source.name] = (moved / step * sigma * 100, (moved - trimmed + target) / step * sigma * 100)
     return parts
+
+
+# MISMATCH BUDGET
+# device groups as they are sized; a pair of mirrored sides counts as one group
+GROUPS = {
+    "geometric-mean loop devices": ["gm_loop_x", "gm_loop_4", "gm_loop_y", "gm_loop_3"],
+    "squarer/divider loop devices": ["sd_loop_x", "sd_loop_4", "sd_loop_y", "sd_loop_3"],
+    "X diode": ["gm_x_diode"],
+    "X copy to the follower": ["gm_x_copy"],
+    "X quarter legs into the sums": ["gm_x_quarter_g", "gm_x_quarter_3"],
+    "Y diode": ["gm_y_diode"],
+    "Y copy to the follower": ["gm_y_copy"],
+    "Y quarter legs into the sums": ["gm_y_quarter_g", "gm_y_quarter_3"],
+    "Iz generator": ["gm_z_diode", "gm_z_copy_g", "gm_z_copy_out"],
+    "scaled Iz diode and legs": ["sd_az_diode", "sd_az_g", "sd_az_3"],
+    "output generator": ["sd_out_diode", "sd_out_g", "sd_out_3", "sd_out_half"],
+    "geometric-mean standing sinks": ["gm_sink_x", "gm_sink_y", "gm_sink_g", "gm_sink_3"],
+    "squarer/divider standing sinks": ["sd_sink_x", "sd_sink_y", "sd_sink_g", "sd_sink_3"],
+    "bias reference diode": ["sink_reference"],
+    "W diode": ["w_diode"],
+    "W half-scale and sum legs": ["w_half", "w_sum_g", "w_sum_3"],
+    "comparator reference": ["w_reference", "w_rounding"],
+    "W replica legs to the folds": ["w_replica_x", "w_replica_y"],
+    "PMOS folds": ["cal_x_diode", "cal_x_copy", "cal_y_diode", "cal_y_copy"],
+    "trim DAC": ["trim_diode", "trim_main"],
+    "output mirror": ["out_diode", "out_copy"],
+}
+
+
+def group_sizes(names, geometries):
+    """Devices of a group, such as '8 x nfet_01v8 16/8', a term for each size."""
+    counts = {}
+    by_name = {source.name: source for source in sources()}
+    for name in names:
+        source = by_name[name]
+        counts[source.geometry] = counts.get(source.geometry, 0) + source.units
+    terms = []
+    for geometry, count in counts.items():
+        size = geometries[geometry]
+        terms.append(f"{count} x {size.kind} {size.w:g}/{size.l:g}")
+    return " + ".join(terms)
+
+
+def budget(parts, geometries):
+    """Each group's share of the spread in % of reading, before and after trim.
+
+    The sources of a group are drawn independently, so their first-order shares add in
+    quadrature. Every source of the model must belong to exactly one group."""
+    grouped = [name for names in GROUPS.values() for name in names]
+    if sorted(grouped) != sorted(parts):
+        raise ModelError("the budget groups do not cover the mismatch sources exactly once")
+    rows = []
+    for group, names in GROUPS.items():
+        before = math.sqrt(sum(parts[name][0] ** 2 for name in names))
+        after = math.sqrt(sum(parts[name][1] ** 2 for name in names))
+        rows.append((group, group_sizes(names, geometries), before, after))
+    return rows
 
 
 # NOISE

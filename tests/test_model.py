@@ -263,14 +263,17 @@ def test_device_runs_copy_the_core_device_sizes():
     assert same(deck, "xpc", core, "XSMY")
     assert same(deck, "xgm_sink", core, "XGSX")
     assert same(deck, "xsd_sink", core, "XSSX")
-    for copy in ("XXQ3", "XYQG", "XSAG", "XWQG", "XWH1", "XWFX1"):
+    for copy in ("XXQ3", "XYQG", "XSAG"):
         assert same(deck, "xunitc", core, copy), copy
+    for copy in ("XWQG", "XWH1", "XWFX1", "XWR1"):
+        assert same(deck, "xw_unitc", core, copy), copy
     assert same(deck, "xgeneratorc", core, "XGZG")
     assert same(deck, "xoutputc", core, "XSOG")
     assert same(deck, "xoutputc", core, "XSH1")
     geometries = run_model.geometry_deck("h", "n")
     assert same(geometries, "xloop", core, "XGM3")
     assert same(geometries, "xunit", core, "XXD1")
+    assert same(geometries, "xw_unit", core, "XWD1")
     assert same(geometries, "xgenerator", core, "XGZD")
     assert same(geometries, "xoutput", core, "XSO1")
     assert same(geometries, "xgm_sink", core, "XGSY")
@@ -315,13 +318,13 @@ SUM_NODES = {
     "YOC": ("GDY", {("YIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
     "GGK": ("GG", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
     "GZD": ("GD3", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
-    "WHC": ("SDX", {("WIN", "unit"): 4, ("VBN", "sd_sink"): 1}),
-    "SGK": ("SG", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "unit"): 1, ("VBN", "sd_sink"): 1}),
-    "S3K": ("SD3", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "unit"): 1, ("VBN", "sd_sink"): 1}),
+    "WHC": ("SDX", {("WIN", "w_unit"): 4, ("VBN", "sd_sink"): 1}),
+    "SGK": ("SG", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "w_unit"): 1, ("VBN", "sd_sink"): 1}),
+    "S3K": ("SD3", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "w_unit"): 1, ("VBN", "sd_sink"): 1}),
     "SOC": ("SOD", {("SOD", "output"): 4, ("VBN", "sd_sink"): 1}),
 }
 # diode of each copied current: the node its units sit at, their number and size
-DIODES = {"XIN": ("XMC", 4, "unit"), "YIN": ("YMC", 4, "unit"), "AZ": ("SAC", 4, "unit"), "WIN": ("WMC", 8, "unit"),
+DIODES = {"XIN": ("XMC", 4, "unit"), "YIN": ("YMC", 4, "unit"), "AZ": ("SAC", 4, "unit"), "WIN": ("WMC", 8, "w_unit"),
           "GD3": ("GZD", 1, "generator"), "SOD": ("SOC", 4, "output")}
 
 
