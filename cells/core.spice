@@ -36,7 +36,9 @@ XGZI GD3 VCL GZD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 
 * GEOMETRIC-MEAN STANDING CURRENT
 * about 1.4 uA more in every loop device lifts the 1 uA device out of weak
-* inversion; 4.5/4 against the 4/4 reference units of the bias block
+* inversion. L = 16 for matching, since these legs count as much at the
+* calibration point as at the test point; at that L the kit's threshold is
+* lower than at the 4/4 reference units, so W is 13.9 and not 18 for 1.4 uA
 XGSX XOC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.9 l=16 ad=4.031 as=4.031 pd=28.38 ps=28.38
 XGSY YOC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.9 l=16 ad=4.031 as=4.031 pd=28.38 ps=28.38
 XGSG GGK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.9 l=16 ad=4.031 as=4.031 pd=28.38 ps=28.38
@@ -109,7 +111,7 @@ XSK3 SD3 VCL S3K VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 
 * SQUARER/DIVIDER STANDING CURRENT
 * the sink below the output diode takes it back out of My, so the diode carries
-* Iout/2 alone
+* Iout/2 alone; 9.2/16 gives the 0.9 uA of the former 3.2/4 at tt
 XSSX WHC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=16 ad=2.668 as=2.668 pd=18.98 ps=18.98
 XSSG SGK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=16 ad=2.668 as=2.668 pd=18.98 ps=18.98
 XSS3 S3K VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=16 ad=2.668 as=2.668 pd=18.98 ps=18.98
@@ -147,7 +149,10 @@ XSH4 SHC SOD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XSHC OUTH VCL SHC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * W MIRROR
-* unit 8/4 carries Iw/8, 0.6 to 1.25 uA
+* unit 16/8 carries Iw/8, 0.6 to 1.25 uA. Four times the area of the input
+* units, since Iw is static and WIN settles only at power-up and a late IW;
+* the calibration copies, the reference and the diode that sets them match to
+* about 0.2 % each
 XWIC WIN VCL WMC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XWD1 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XWD2 WMC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -170,7 +175,7 @@ XWQG SGK WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 p
 XWQ3 S3K WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * COMPARATOR REFERENCE
-* eight units give Iw; two w=1 l=5 in series add about Iw/190, half a trim
+* eight units give Iw; two w=1 l=3.5 in series add about Iw/190, half a trim
 * step of the reading, so the search rounds
 XWR1 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XWR2 WRC WIN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
