@@ -48,7 +48,7 @@ GEOMETRIES = {
     "feeder_sdx": ("pfet_01v8", 12, 1, [3e-6, 8e-6, 16e-6]),
     "feeder_sdq": ("pfet_01v8", 64, 1, [3e-6, 10e-6, 25e-6]),
     "dac_unit": ("pfet_01v8", 5.3, 4, [0.03e-6, 0.2e-6, 0.5e-6]),
-    "cal_copy": ("pfet_01v8", 32, 8, [1.25e-6, 2.5e-6, 5e-6]),
+    "cal_copy": ("pfet_01v8", 32, 16, [1.25e-6, 2.5e-6, 5e-6]),
     "out_mirror": ("pfet_01v8", 32, 2, [0.3e-6, 3e-6, 12e-6]),
 }
 NOISE_POINTS = 11  # dec 2 from 10 Hz to 1 MHz
