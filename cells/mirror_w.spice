@@ -15,19 +15,19 @@ XRV RD CALB VDD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * FOLDED IW COPIES FOR THE X AND Y INPUTS
 * the core's Iw/2 replica legs sink from high-swing PMOS diodes, copied twice
 * over by cascoded PMOS sources, so diode and copies sit at the same drain
-* voltage. These copies set the gain that the calibration trims, so each unit
-* is 512 um2 at W/L = 2, whose higher overdrive buys matching with less gate
-* area; VSG is 1.27 V at ss, 0 C and 1.66 V, which leaves FX 0.39 V for the
-* replica leg and its cascode
+* voltage; 256 um2 units, since these copies set the gain that the calibration
+* trims. FX must slew by a VSG when IW arrives after PG, on Iw/2 alone, so the
+* units are no larger: at 32/16 the late-IW calibration at ff_hot ended two
+* codes high
 XFXI FX VCP FXD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFXD FXD FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFX1 FXP FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFX2 FXP FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFXD FXD FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFX1 FXP FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFX2 FXP FX VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XFXC OCALX VCP FXP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFYI FY VCP FYD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFYD FYD FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFY1 FYP FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFY2 FYP FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFYD FYD FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFY1 FYP FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFY2 FYP FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XFYC OCALY VCP FYP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IW PRESENCE

@@ -239,12 +239,13 @@ def _leg(offsets, name):
 class GeometricMean:
     device: object
     clm: DrainTable | None
-    unit: DrainTable | None       # nfet 8/4, units of the input mirrors
+    unit: DrainTable | None       # nfet 8/4, units of the Y input mirror
     generator: DrainTable | None  # nfet 8/2, the Iz generator
     sink: SinkTable | None
     nodes: NodeMap | None
     standing: float = 1.4e-6
     offset_voltage: float = 0.0
+    x_unit: DrainTable | None = None  # nfet 12/6, units of the X input mirror
 
     def _voltages(self, ix, iy):
         return None if self.nodes is None else self.nodes.at(ix, iy)
@@ -261,7 +262,8 @@ class GeometricMean:
             return standing * _leg(offsets, name)
 
         def copy(current, units, node, reference, name):
-            gain = 1.0 if self.unit is None else self.unit.gain(current / 4, v[node], v[reference])
+            table = self.x_unit if reference == "xmc" else self.unit
+            gain = 1.0 if table is None else table.gain(current / 4, v[node], v[reference])
             return current * units / 4 * gain * _leg(offsets, name)
 
         def half(node, name):
@@ -522,7 +524,7 @@ def load_chain(path):
                                                   {k: np.array(v) for k, v in entry["voltages"].items()})
 
     def loop(kind, entry):
-        extra = {"w_unit": table(DrainTable, entry["w_unit"])} if "w_unit" in entry else {}
+        extra = {name: table(DrainTable, entry[name]) for name in ("w_unit", "x_unit") if name in entry}
         return kind(device=Device(**entry["device"]), clm=table(DrainTable, entry["clm"]), unit=table(DrainTable, entry["unit"]),
                     generator=table(DrainTable, entry["generator"]), sink=table(SinkTable, entry["sink"]),
                     nodes=nodes(entry["nodes"]), standing=entry["standing"], offset_voltage=entry["offset_voltage"], **extra)

@@ -25,7 +25,8 @@ LOOP_VSD = [0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9,
 UNIT_VD = [0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 UNITS = {
     # name: (w, l, per-unit currents)
-    "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X, Y and AZ units
+    "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # Y and AZ units
+    "x_unit": (12, 6, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X units
     "w_unit": (16, 8, [0.3e-6, 0.45e-6, 0.6e-6, 0.8e-6, 1e-6, 1.25e-6, 1.5e-6]),  # W mirror units, Iw/8 each
     "generator": (8, 2, [0.3e-6, 0.5e-6, 0.8e-6, 1.2e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]),       # Iz generator
     "output": (4, 2, [0.02e-6, 0.05e-6, 0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6]),  # squarer/divider output generator
@@ -37,6 +38,7 @@ GEOMETRIES = {
     # name: (kit device, w, l, per-unit currents)
     "loop": ("pfet_01v8_lvt", 20, 8, [1e-6, 3e-6, 12e-6]),
     "unit": ("nfet_01v8", 8, 4, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
+    "x_unit": ("nfet_01v8", 12, 6, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
     "w_unit": ("nfet_01v8", 16, 8, [0.5e-6, 0.8e-6, 1.25e-6]),
     "generator": ("nfet_01v8", 8, 2, [0.4e-6, 2e-6, 6e-6]),
     "output": ("nfet_01v8", 4, 2, [0.1e-6, 0.8e-6, 3e-6]),
@@ -48,7 +50,7 @@ GEOMETRIES = {
     "feeder_sdx": ("pfet_01v8", 12, 1, [3e-6, 8e-6, 16e-6]),
     "feeder_sdq": ("pfet_01v8", 64, 1, [3e-6, 10e-6, 25e-6]),
     "dac_unit": ("pfet_01v8", 5.3, 4, [0.03e-6, 0.2e-6, 0.5e-6]),
-    "cal_copy": ("pfet_01v8", 32, 16, [1.25e-6, 2.5e-6, 5e-6]),
+    "cal_copy": ("pfet_01v8", 32, 8, [1.25e-6, 2.5e-6, 5e-6]),
     "out_mirror": ("pfet_01v8", 32, 2, [0.3e-6, 3e-6, 12e-6]),
 }
 NOISE_POINTS = 11  # dec 2 from 10 Hz to 1 MHz
@@ -421,7 +423,8 @@ def loop_runs(folder, header, netlist, device, clm, units, sinks):
     names = [f"gm_{i}_{j}" for i in range(len(GRID)) for j in range(len(GRID))]
     names += [f"v{node}_{i}_{j}" for node in nodes for i in range(len(GRID)) for j in range(len(GRID))]
     values = read_values(log, names)
-    gm = GeometricMean(device, clm, units["unit"], units["generator"], sinks["gm_sink"], node_map(values, GRID, GRID, nodes))
+    gm = GeometricMean(device, clm, units["unit"], units["generator"], sinks["gm_sink"], node_map(values, GRID, GRID, nodes),
+                       x_unit=units["x_unit"])
     inputs = [(ix, iy) for ix in GRID for iy in GRID]
     gm_measured = [values[f"gm_{i}_{j}"] for i in range(len(GRID)) for j in range(len(GRID))]
     gm_rms = fit_loop(gm, inputs, gm_measured)

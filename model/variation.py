@@ -120,11 +120,12 @@ def sources():
     # GEOMETRIC-MEAN LOOP
     items = [Source(f"gm_loop_{d}", "loop", 1, f"gm_{d}", 1, {f"gm_vt_{d}": 1}, "gm", volts=True) for d in ("x", "4", "y", "3")]
     for side in ("x", "y"):
+        unit = "x_unit" if side == "x" else "unit"
         items += [
-            Source(f"gm_{side}_diode", "unit", 4, f"i{side}", 1 / 4, {f"gm_{side}_in": 1, f"gm_q{side}_g": 1, f"gm_q{side}_3": 1}, "gm"),
-            Source(f"gm_{side}_copy", "unit", 4, f"i{side}", 1 / 4, {f"gm_{side}_in": -1}, "gm"),
-            Source(f"gm_{side}_quarter_g", "unit", 1, f"i{side}", 1 / 4, {f"gm_q{side}_g": -1}, "gm"),
-            Source(f"gm_{side}_quarter_3", "unit", 1, f"i{side}", 1 / 4, {f"gm_q{side}_3": -1}, "gm"),
+            Source(f"gm_{side}_diode", unit, 4, f"i{side}", 1 / 4, {f"gm_{side}_in": 1, f"gm_q{side}_g": 1, f"gm_q{side}_3": 1}, "gm"),
+            Source(f"gm_{side}_copy", unit, 4, f"i{side}", 1 / 4, {f"gm_{side}_in": -1}, "gm"),
+            Source(f"gm_{side}_quarter_g", unit, 1, f"i{side}", 1 / 4, {f"gm_q{side}_g": -1}, "gm"),
+            Source(f"gm_{side}_quarter_3", unit, 1, f"i{side}", 1 / 4, {f"gm_q{side}_3": -1}, "gm"),
         ]
     items += [Source(f"gm_sink_{node}", "gm_sink", 1, "standing_gm", 1, {f"gm_sink_{node}": -1}, "gm") for node in ("x", "y", "g", "3")]
     # the bias reference diode sets every sink of both loops

@@ -150,7 +150,7 @@ def test_kit_threshold_mismatch_scales_with_area():
 
 
 def test_threshold_shift_lowers_a_copy_and_raises_what_its_diode_feeds():
-    geometries = {"unit": flat_geometry(gm_over_i=20.0)}
+    geometries = {"x_unit": flat_geometry(gm_over_i=20.0)}
     diode, copy, loop = (next(s for s in variation.sources() if s.name == name) for name in ("gm_x_diode", "gm_x_copy", "gm_loop_x"))
     point = {"ix": 4e-6, "gm_x": 5e-6}
     assert variation.offsets_for([1e-3], [copy], geometries, point) == {"gm_x_in": pytest.approx(-0.02)}
@@ -263,8 +263,10 @@ def test_device_runs_copy_the_core_device_sizes():
     assert same(deck, "xpc", core, "XSMY")
     assert same(deck, "xgm_sink", core, "XGSX")
     assert same(deck, "xsd_sink", core, "XSSX")
-    for copy in ("XXQ3", "XYQG", "XSAG"):
+    for copy in ("XYQG", "XSAG"):
         assert same(deck, "xunitc", core, copy), copy
+    for copy in ("XXQ3", "XXO1"):
+        assert same(deck, "xx_unitc", core, copy), copy
     for copy in ("XWQG", "XWH1", "XWFX1", "XWR1"):
         assert same(deck, "xw_unitc", core, copy), copy
     assert same(deck, "xgeneratorc", core, "XGZG")
@@ -272,7 +274,8 @@ def test_device_runs_copy_the_core_device_sizes():
     assert same(deck, "xoutputc", core, "XSH1")
     geometries = run_model.geometry_deck("h", "n")
     assert same(geometries, "xloop", core, "XGM3")
-    assert same(geometries, "xunit", core, "XXD1")
+    assert same(geometries, "xunit", core, "XYD1")
+    assert same(geometries, "xx_unit", core, "XXD1")
     assert same(geometries, "xw_unit", core, "XWD1")
     assert same(geometries, "xgenerator", core, "XGZD")
     assert same(geometries, "xoutput", core, "XSO1")
@@ -314,17 +317,17 @@ def core_devices():
 
 # legs under each sum node, by gate net and size, and the loop node above its cascode
 SUM_NODES = {
-    "XOC": ("GDX", {("XIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
+    "XOC": ("GDX", {("XIN", "x_unit"): 4, ("VBN", "gm_sink"): 1}),
     "YOC": ("GDY", {("YIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
-    "GGK": ("GG", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
-    "GZD": ("GD3", {("XIN", "unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
+    "GGK": ("GG", {("XIN", "x_unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
+    "GZD": ("GD3", {("XIN", "x_unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
     "WHC": ("SDX", {("WIN", "w_unit"): 4, ("VBN", "sd_sink"): 1}),
     "SGK": ("SG", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "w_unit"): 1, ("VBN", "sd_sink"): 1}),
     "S3K": ("SD3", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "w_unit"): 1, ("VBN", "sd_sink"): 1}),
     "SOC": ("SOD", {("SOD", "output"): 4, ("VBN", "sd_sink"): 1}),
 }
 # diode of each copied current: the node its units sit at, their number and size
-DIODES = {"XIN": ("XMC", 4, "unit"), "YIN": ("YMC", 4, "unit"), "AZ": ("SAC", 4, "unit"), "WIN": ("WMC", 8, "w_unit"),
+DIODES = {"XIN": ("XMC", 4, "x_unit"), "YIN": ("YMC", 4, "unit"), "AZ": ("SAC", 4, "unit"), "WIN": ("WMC", 8, "w_unit"),
           "GD3": ("GZD", 1, "generator"), "SOD": ("SOC", 4, "output")}
 
 
