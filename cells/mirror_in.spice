@@ -15,7 +15,7 @@ XSC1 ICAL CALT MAIN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 XSC2 ICAL CALB DUMMY VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DUMMY DIODE
-* matched to the Y diode; the X diode's units are 16/8, so the X pin moves by a
+* matched to the Y diode; the X diode's units are 12/6, so the X pin moves by a
 * few millivolts when calibration starts
 XIE DUMMY VCL EC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XE1 EC DUMMY VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -31,8 +31,10 @@ XFY2 FYP FY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps
 XFYC OCALY VCP FYP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IW PRESENCE
-* Iw/2 against IBIAS/4 from the bias PMOS reference: the node falls once Iw
-* exceeds half of IBIAS
+* four 8/4 units against IBIAS/4 from the bias PMOS reference. On the W diode's
+* 16/8 units they carry about 0.4 Iw, so the node falls near Iw = 3 uA; the
+* later threshold leaves WIN and FX closer to their final values when the
+* search starts after a late IW
 XK1 KN PIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XK2 KN PIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XK3 KN PIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

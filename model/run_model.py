@@ -26,7 +26,7 @@ UNIT_VD = [0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.3, 0
 UNITS = {
     # name: (w, l, per-unit currents)
     "unit": (8, 4, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # Y and AZ units
-    "x_unit": (16, 8, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X units
+    "x_unit": (12, 6, [0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.75e-6, 3.5e-6]),  # X units
     "w_unit": (16, 8, [0.3e-6, 0.45e-6, 0.6e-6, 0.8e-6, 1e-6, 1.25e-6, 1.5e-6]),  # W mirror units, Iw/8 each
     "generator": (8, 2, [0.3e-6, 0.5e-6, 0.8e-6, 1.2e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]),       # Iz generator
     "output": (4, 2, [0.02e-6, 0.05e-6, 0.1e-6, 0.2e-6, 0.4e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6]),  # squarer/divider output generator
@@ -38,7 +38,7 @@ GEOMETRIES = {
     # name: (kit device, w, l, per-unit currents)
     "loop": ("pfet_01v8_lvt", 20, 8, [1e-6, 3e-6, 12e-6]),
     "unit": ("nfet_01v8", 8, 4, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
-    "x_unit": ("nfet_01v8", 16, 8, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
+    "x_unit": ("nfet_01v8", 12, 6, [0.1e-6, 0.4e-6, 1.2e-6, 3e-6]),
     "w_unit": ("nfet_01v8", 16, 8, [0.5e-6, 0.8e-6, 1.25e-6]),
     "generator": ("nfet_01v8", 8, 2, [0.4e-6, 2e-6, 6e-6]),
     "output": ("nfet_01v8", 4, 2, [0.1e-6, 0.8e-6, 3e-6]),
