@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/putratio.toml
 
-.PHONY: all typical test signoff crossings supply-split linearity plots clean
+.PHONY: all typical test signoff crossings supply-split linearity budget plots clean
 
 all: rtl gmid layout
 
@@ -53,6 +53,12 @@ linearity: all
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/linearity/$$corner || exit 1; \
 	done
 	$(PYTHON) model/linearity.py build/linearity
+
+# MISMATCH BUDGET
+# the model's first-order mismatch shares by device group, before and after trim,
+# at each corner of the whole run in build/signoff/putratio, as one table
+budget:
+	$(PYTHON) model/budget.py --run build/signoff/putratio
 
 # DATASHEET PLOTS
 # from build/signoff/putratio and build/linearity into doc/plots, e.g.

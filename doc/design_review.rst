@@ -192,8 +192,8 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - L4
      - Samples still rail. Three of 30 samples end at code 0, the model rails 18 of 300 draws at tt and 39 at ff_hot, and the nominal codes are 12 / 17 / 7
      - serious
-     - The cascoded sum legs centred the nominal codes at 16, 18 and 14. The spread before trim is not yet cut, so samples still rail and ``mismatch_after_trim`` is missed. Open
-     - ``mismatch`` (``mismatch_after_trim``, each sample's final code in its log), ``model`` (``model_mismatch_after_trim``), ``chain`` (the calibrated code)
+     - The cascoded sum legs centred the nominal codes at 16, 18 and 14. The mismatch sizing (the note Mismatch sizing of the headroom core) cut the spread before trim outside the loop devices: W mirror units of 16/8 um, X units of 12/6 um, standing sinks at L = 16 um. Fewer samples rail, but some still do in the transistor samples and in the model's draws, and ``mismatch_after_trim`` is missed. Open
+     - ``mismatch`` (``mismatch_after_trim``, ``mismatch_before_trim``, each sample's final code in its log), ``model`` (``model_mismatch_before_trim``, ``model_mismatch_after_trim``, the budget lines ``budget_<group>_before_pct``), ``chain`` (the calibrated code)
    * - L5
      - The documents disagree with the netlists and with each other. The review table copied figures of earlier runs (3.26 % FS, 46 to 52 deg, code 13, a ripple of 3.6 %), the compensation note gave 42 um and l = 1.15 um where the core has 48 um and l = 1.4 um, the comparator's reference offset read Iw/190, Iw/192 or Iw/256 from one document to the next, and notes cited other files by name
      - minor
@@ -217,13 +217,13 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - W3
      - Larger loop devices alone do not stop the railing, and they cost settling. The model splits the spread before trim evenly between the loop devices and the rest, and at 20/16 um each gate node carries about 3.5 pF, which takes the calibration time constant to about 0.24 us against 0.2 us
      - serious
-     - The loop devices grew in W to 20/8 um. The calibration time, the rising step and every phase-margin point are met on the extraction, the falling step is not (L2), and the spread of the rest is not yet cut (L4). Open
-     - ``mismatch_after_trim``, ``settle``, ``fall_settle``, ``cal_time``, ``gm_phase_margin``, ``sd_phase_margin``
+     - The loop devices grew in W to 20/8 um. Loop devices of 30/12 um cost the phase margins and the rising step (attempt 3 of the note Mismatch sizing of the headroom core), so they stay at 20/8 um, and the spread of the rest was cut instead (L4). After that sizing the calibration time, the grid drift, the rising step and every phase-margin point are met on the extraction, the falling step is not (L2), and ``mismatch_after_trim`` is missed. Open
+     - ``mismatch_after_trim``, ``model_mismatch_before_trim``, ``settle``, ``fall_settle``, ``cal_time``, ``grid_drift``, ``gm_phase_margin``, ``sd_phase_margin``
    * - W4
      - The after-trim target left groups unsized and no margin for the mean. At tt, 30 samples at (10, 2, 5), the W diode, the X copy and the X and Y diodes already make 0.58 % RSS, so with every named group on target σ is about 0.87 %, and 0.45 + 3 × 0.87 is more than 3. Sizing the calibration-only legs up tenfold would put about 45 pF on WIN and 53 pF on FX and FY
      - serious
-     - Not started in this revision, which changed only the unit sizes that the headroom needed. The model now carries every group of the revised netlist, the rounding pair and the bias reference among them. Open
-     - ``mismatch_after_trim``, ``recal`` (``recalibration``), ``cal_time``
+     - The model prints its first-order shares by device group, with each group's sizes, before and after trim at every corner (the datasheet's Mismatch budget). The calibration-only W units grew to 16/8 um at high overdrive, and the comparator reference leg is steered into VDD outside calibration so that its units stay saturated and do not kick WIN when CAL rises. The PMOS folds stay at 32/8 um, since 32/16 um moved the late-IW calibration at ff_hot, and the Y units at 8/4 um, since 12/6 um moved the grid drift past its limit at ff_hot. The model's σ after trim stays above 0.75 % at every corner and ``mismatch_after_trim`` is missed (the note Mismatch sizing of the headroom core). Open
+     - ``mismatch_after_trim``, ``model_mismatch_after_trim``, ``recal`` (``recalibration``), ``cal_time``, ``grid_drift``
    * - W5
      - The recovery test could not fail, or could not pass. At (1, 1, 5) the output is cut off at every corner, so a band of 1 % of its value lies below the simulator's tolerance
      - minor

@@ -5,7 +5,7 @@ The model computes the output of putratio from the two translinear loop equation
 ## Error model
 - Loop device law: the pfet_01v8_lvt 20/8 um loop device follows an EKV interpolation with a degradation polynomial in the overdrive V = 2nUtF, I = 2nβUt²F² / (1 + θV + θ₂V²) with F = ln(1 + exp((VSG − VT)/(2nUt))). VT, n, β, θ and θ₂ are fitted by `scipy.optimize.least_squares` to VSG(I) of one diode-connected device swept from 0.5 to 15 uA. The law is inverted in closed form.
 - Channel-length modulation: a copy of the loop device, gate tied to a diode at 1 to 16 uA, is swept over 0.1 to 1.5 V of VSD. A loop device at VSD carries what the diode law gives for I·r(VSG)/r(VSD), with r the copy's current over the diode's.
-- Mirror legs: the same table form, from 0.05 to 1.35 V of drain voltage, gives the gain of every nfet unit against its diode. There are three unit tables (8/4 um for the X, Y, AZ and W units, 8/2 um for the Iz generator, 4/2 um for the squarer/divider output family). The standing-current sinks (4.5/4 um in the geometric-mean loop, 3.2/4 um in the squarer/divider) are swept on the bias block's own reference, four 4/4 um units at 1.25 uA each. The legs sit on the knee of these curves, so each table is resampled once by monotone cubics (2.5 mV and 64 points a decade) before it is interpolated.
+- Mirror legs: the same table form, from 0.05 to 1.35 V of drain voltage, gives the gain of every nfet unit against its diode. There are five unit tables (8/4 um for the Y and AZ units, 12/6 um for the X units, 16/8 um for the W units, 8/2 um for the Iz generator, 4/2 um for the squarer/divider output family). The standing-current sinks (13.9/16 um in the geometric-mean loop, 9.2/16 um in the squarer/divider) are swept on the bias block's own reference, four 4/4 um units at 1.25 uA each. The legs sit on the knee of these curves, so each table is resampled once by monotone cubics (2.5 mV and 64 points a decade) before it is interpolated.
 - Drain voltages: every sum node has exactly one nfet 8/0.5 cascode on VCL (64/0.5 for the output diode), and the legs of that node sit at its source. A copy is taken against its diode at the diode's own cascode source. The block runs record these nodes:
 
 | Block | Grid | Nodes |
@@ -31,7 +31,7 @@ The model computes the output of putratio from the two translinear loop equation
 - Chain: the trim DAC's AZ/IZ ratio at every code, the output mirror's IOUT/OUTH and C/OUTH, the calibration copies of Iw into XIN and YIN, and the comparator reference on C are each measured in their own block run. Calibration decides one bit at a time as the logic does, on the compare current against the reference.
 
 ## Mismatch part
-Each device group of the IP gets a threshold shift from the kit's own mismatch coefficient, σ = A/sqrt(W·L·units), with A read from the kit's global model file through the header (10.89 mV·um for pfet_01v8_lvt, 5.856 for pfet_01v8, 3.356 for nfet_01v8). The groups are the loop devices, the diode groups and their copies, the sinks and the bias reference diode that sets all of them, the W reference and replica legs, the comparator rounding pair (two w=1 l=5 in series), the folded calibration copies, the trim DAC's diode and main leg, and the output mirror. A loop device's shift enters its loop equation in volts. A leg's gain moves by −(gm/I)·ΔVT for a copy and +(gm/I)·ΔVT for its diode, with gm/I measured on a diode of that size at the unit's current. The rounding pair moves only its own share of the comparator reference. The model draws 300 fixed-seed samples, takes the error at (10, 2, 5) at code 16 (before trim) and after its own calibration (after trim), and writes each source's first-order share to `mismatch_parts.csv`. It is an estimate and is printed beside the transistor rows as stretch rows.
+Each device group of the IP gets a threshold shift from the kit's own mismatch coefficient, σ = A/sqrt(W·L·units), with A read from the kit's global model file through the header (10.89 mV·um for pfet_01v8_lvt, 5.856 for pfet_01v8, 3.356 for nfet_01v8). The groups are the loop devices, the diode groups and their copies, the sinks and the bias reference diode that sets all of them, the W reference and replica legs, the comparator rounding pair (two w=1 l=3.5 in series), the folded calibration copies, the trim DAC's diode and main leg, and the output mirror. A loop device's shift enters its loop equation in volts. A leg's gain moves by −(gm/I)·ΔVT for a copy and +(gm/I)·ΔVT for its diode, with gm/I measured on a diode of that size at the unit's current. The rounding pair moves only its own share of the comparator reference. The model draws 300 fixed-seed samples, takes the error at (10, 2, 5) at code 16 (before trim) and after its own calibration (after trim), and writes each source's first-order share to `mismatch_parts.csv`. It sums the shares by device group, with each group's devices and sizes, into `mismatch_budget.csv` and prints each group's root sum of squares before and after trim (`budget_<group>_before_pct`, `budget_<group>_after_pct`) and the total after trim (`budget_first_order_after_pct`). `python3 model/budget.py` puts the three corners of a run into one table, which the datasheet shows under Mismatch budget. It is an estimate and is printed beside the transistor rows as stretch rows.
 
 ## Noise part
 For each size the bench runs `.noise` on a diode-connected device at three currents and fits the drain-current noise to S = A + B/f^γ (thermal and flicker). A source's noise is referred to IOUT at (10, 2, 5), code 16, through the same sensitivity that the mismatch part uses, as a gate-voltage noise S/gm² over its number of units. Sources ahead of the squarer/divider see that loop's measured response from AZ to OUTH, and the output mirror is flat.
@@ -83,4 +83,4 @@ Attempts 1 to 3 belong to the previous revision of the core (loop devices 10/8 u
 A first estimate shaped every source ahead of the squarer/divider by the geometric-mean block's response from XIN to IZ as well. That response peaks by 1.4 at 300 kHz and 2.6 at 1 MHz through the quarter legs that carry the input straight into the sums, which the loop's own devices do not share, and the estimate read 16.7 nA at tt against 13.9 nA from `.noise`. A feeder taken as entering its loop above the loop's own bandwidth read 5.8 nA against 0.6 nA. With the geometric-mean loop flat and the follower's loop gain on the feeders, the estimate came within 1 % of `.noise` at every corner of that revision.
 
 ## Model fault
-`tests/faults/half_scale_unit.patch` draws the half-scale Iw copy to the squarer/divider X follower (the XWH units, 8/4 um under XWHC on VCL) with five units instead of four, and the layout is rebuilt from the patched netlist. The model sees the slip only through its block runs. In `signoff sim signoff/putratio.toml model --corner tt` on a copy of the tree with the patch applied, the squarer/divider offset ran to its 20 mV bound with a block fit of 216 nA rms, the model and the transistors both calibrated to code 31, and the model's grid error after calibration read 15.2 % FS against the 2.5 % FS of the project row `model_grid_error` (the static-error limit held on the model). The agreement row missed as well, at 2.7 % FS.
+`tests/faults/half_scale_unit.patch` draws the half-scale Iw copy to the squarer/divider X follower (the XWH units, 16/8 um under XWHC on VCL) with five units instead of four, and the layout is rebuilt from the patched netlist. The model sees the slip only through its block runs. In `signoff sim signoff/putratio.toml model --corner tt` on a copy of the tree with the patch applied, the squarer/divider offset ran to its 20 mV bound with a block fit of 216 nA rms, the model and the transistors both calibrated to code 31, and the model's grid error after calibration read 15.2 % FS against the 2.5 % FS of the project row `model_grid_error` (the static-error limit held on the model). The agreement row missed as well, at 2.7 % FS.
