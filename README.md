@@ -20,43 +20,45 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit 0b25344). That run ended SIGNOFF FAIL only because `signoff/pending` still held the two supply rows, which it met, and those rows have since been removed, so the same figures give SIGNOFF OPEN. The datasheet gives every figure with its source, each error before and after trim, and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes: zero DRC errors in KLayout and Magic, LVS match, 108,349 um² and 7.5 pF of wiring.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit f6e56ed), which ended SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those in `signoff/pending`. The datasheet gives every figure with its source, each error before and after trim, the mismatch budget and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes (2026-12-24, on the same commit): zero DRC errors in KLayout and Magic, LVS match, 120,560 um² and 7.7 pF of extracted wiring capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.96 | 1.96 | 1.94 | met |
-| calibrated trim code | | 16 | 18 | 14 | |
-| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.029 | 0.029 | 0.035 | met |
-| calibration time after PG (us) | ≤ 10 | 9.05 | 9.06 | 9.05 | met |
-| error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −6.35 to +5.55 | | | pending |
-| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −26.4 to +11.8 | | | |
-| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.25 | 1.38 | 1.07 | met |
-| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.33 | 1.46 | 1.20 | met |
+| calibrated trim code | | 16 | 17 | 14 | |
+| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.037 | met |
+| calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
+| error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −4.07 to +4.86 | | | pending |
+| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −29.1 to +18.3 | | | |
+| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.20 | 1.34 | 1.04 | met |
+| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.30 | 1.43 | 1.18 | met |
 | \|ΔIout/ΔVDD\| at 1 kHz, core and bias (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | met |
-| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.34 | | met |
-| Ix step 10 to 1 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.42 | | pending |
-| supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 132 | | | met |
-| geometric-mean phase margin (deg) | ≥ 60 | 71.9 | 92.7 | 68.7 | met |
-| squarer/divider phase margin (deg) | ≥ 60 | 66.9 | 67.7 | 63.8 | met |
+| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | met |
+| Ix step 10 to 1 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | pending |
+| supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 137 | | | met |
+| geometric-mean phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | met |
+| squarer/divider phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | met |
 | start-up from 0 V | started | yes | yes | yes | met |
 | output fold-back above full scale, Ix, Iy to 20 uA (% of full scale) | ≥ 0 | 0 | 0 | 0 | met |
 | hysteresis of a current forced into SOD, 0 to 40 uA and back (%) | ≤ 1 | 0 | 0 | 0 | met |
-| return from the output held at 40 uA (us) | ≤ 2 | 1.12 | 0.98 | 1.30 | met |
-| return from 40 uA forced into SOD (us) | printed | 2.85 | 2.44 | 3.26 | |
+| return from the output held at 40 uA (us) | ≤ 2 | 1.14 | 0.98 | 1.35 | met |
+| return from 40 uA forced into SOD (us) | printed | 2.86 | 2.45 | 3.28 | |
 | trim down / up (% of Iz) | ≥ 5 | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | met |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | met |
-| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 14.2 | 14.3 | 14.0 | |
-| output noise at (10, 2, 5), model estimate (nA rms) | printed | 14.5 | 14.7 | 14.3 | |
-| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.06 | 0.01 | met |
-| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.80 | 1.78 | 1.89 | met |
-| model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 6.44 | 9.70 | 6.81 | |
-| supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 295 | 135 | 300 | met |
-| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 64 | 44 | met |
+| output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 13.3 | 13.6 | 13.1 | |
+| output noise at (10, 2, 5), model estimate (nA rms) | printed | 13.6 | 13.8 | 13.3 | |
+| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.07 | 0.01 | met |
+| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.78 | 1.88 | 1.69 | met |
+| model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 4.67 | 8.22 | 5.68 | |
+| supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 290 | 135 | 300 | met |
+| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 65 | 44 | met |
 | comparator decisions at ±¼ LSB | 2 of 2 | 2 | 2 | 2 | met |
 | trim code spread over three calibrations | 0 | 0 | 0 | 0 | met |
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
-| core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.61 | 8.42 | 5.80 | met |
+| core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.51 | 9.06 | 4.71 | met |
+
+After trim the 30 samples give a mean of +0.40 % and σ 1.49 % of reading, with codes from 4 to 31 and one sample railed at code 31; the model's 300 draws give σ 1.43, 1.71 and 1.19 % at tt, ss_cold and ff_hot. `make budget` prints the model's mismatch shares by device group before and after trim at each corner (the datasheet's section Mismatch budget), and the note Mismatch sizing of the headroom core records how the groups were sized and why the row is still missed.
 
 The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
 
@@ -74,7 +76,7 @@ The project's tests (the measurement scripts, the gm/ID table arithmetic, the DA
 
 `make layout` draws the core from `cells/core.spice` into `build/layout/core.gds`, and `make all` includes it. `signoff run signoff/core.toml` checks its DRC, LVS and extraction and runs its own DC testbench, and `make layout-picture` redraws `doc/core_layout.png`. The layout needs Magic and the klayout Python module.
 
-`make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. Neither is part of CI.
+`make budget` prints the model's first-order mismatch shares by device group, before and after trim, at each corner of the whole run in `build/signoff/putratio`. `make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. Neither is part of CI.
 
 `make crossings` runs each block's shortest testbench and the loop testbenches at the four crossing corners of `tools/crossings.toml`, outside CI, and collects signoff's own lines in `build/crossings/summary.txt`.
 
@@ -86,7 +88,7 @@ The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Ica
 
 The loop devices are pfet_01v8_lvt, not the pfet_01v8 that the specification names. The kit's pfet_01v8 at W/L = 1 needs 1.61 V of VSG at 10 uA at ss and 0 °C (4/4 um in the gm/ID summary, section Mirror devices), which leaves nothing for the feeder and the sink within 1.71 V. pfet_01v8_lvt at 10/8 um needs 1.12 V there (1.17 V at 8/8 um), and the 20/8 um size used needs less. Each loop device sits in its own n-well with source tied to bulk.
 
-The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ of 6 to 9 % of reading (6.38 % in the whole run above, 8.5 % in the model's 300 draws at tt), mostly from the threshold mismatch of the lvt loop devices, and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
+The trim DAC spans −8.33 to +7.81 % of Iz (α = (176 + code)/192), wider than the ±5 % in equal steps that the specification names. The specification's span is covered, but before calibration the output of 30 fixed-seed samples at (10, 2, 5) spreads with σ of 6 to 9 % of reading (7.90 % in the whole run above, 7.4 % in the model's 300 draws at tt), about 43 % of its variance from the threshold mismatch of the lvt loop devices and 35 % from the Iz and output generators (the model's budget at tt), and a ±6 % span left 4 of 30 samples railed at code 0. One step is now 0.52 % of Iz, about 1.04 % of the reading.
 
 ## Layout of the repository
 

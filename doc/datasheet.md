@@ -2,7 +2,7 @@
 
 putratio is a current-mode multiplier/divider for SKY130 that gives Iout = Ix·Iy/Iw and trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the 1.8 V rail that it shares with digital logic. A geometric-mean translinear loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and a squarer/divider loop returns (α·Iz)²/Iw through a 1:2 output mirror. At power-good the calibration logic (`cal_sar`) feeds X and Y with copies of Iw, steers the output onto a current comparator against a copy of Iw plus about Iw/190, and searches the code by successive approximation. The extra Iw/190 is half a trim step of the reading, so the search rounds.
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit 0b25344 (SIGNOFF FAIL only because `signoff/pending` still listed the two supply rows that the run met; they have since been removed), unless a row names another run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
+Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit f6e56ed (SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those that stand in `signoff/pending`), unless a row names another run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
 
 ## Pins
 
@@ -41,37 +41,38 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | grid error after calibration, Ix, Iy in {1, 2, 5, 10} uA, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.96 | 1.96 | 1.94 | extracted, with logic |
-| grid error after calibration, the same grid from operating points (% of 20 uA) | | 1.86 | 1.84 | 1.88 | extracted |
-| grid error before calibration, code 16 (% of 20 uA) | | 1.86 | 2.47 | 2.24 | extracted |
-| calibrated trim code | | 16 | 18 | 14 | extracted, with logic |
-| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.029 | 0.029 | 0.035 | extracted, with logic |
-| calibration time from PG (us) | ≤ 10 | 9.05 | 9.06 | 9.05 | extracted, with logic |
-| error at (10, 2, 5) after trim, 30 samples, mean and 3σ band (% of reading) | 3σ within ±3 | −0.40, −6.35 to +5.55 | | | extracted, with logic |
-| error at (10, 2, 5) before trim, 30 samples, mean and 3σ band (% of reading) | printed | −7.30, −26.4 to +11.8 | | | extracted, with logic |
-| output ripple, 50 mV at 1 MHz on VDD, 10 uA reading (% p-p) | ≤ 2 | 1.25 | 1.38 | 1.07 | extracted |
-| largest \|ΔIout/ΔVDD\| from 1 kHz to 2 MHz (uA/V) | ≤ 1.5 | 1.33 | 1.46 | 1.20 | extracted |
+| grid error after calibration, the same grid from operating points (% of 20 uA) | | 1.83 | 1.95 | 1.69 | extracted |
+| grid error before calibration, code 16 (% of 20 uA) | | 1.83 | 2.71 | 3.20 | extracted |
+| calibrated trim code | | 16 | 17 | 14 | extracted, with logic |
+| trim code spread over three calibrations (from (10, 10, 5), from (1, 1, 5), IW 2 us after PG) | 0 | 0 | 0 | 0 | extracted, with logic |
+| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.037 | extracted, with logic |
+| calibration time from PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | extracted, with logic |
+| error at (10, 2, 5) after trim, 30 samples, mean and 3σ band (% of reading) | 3σ within ±3 | +0.40, −4.07 to +4.86 | | | extracted, with logic |
+| error at (10, 2, 5) before trim, 30 samples, mean and 3σ band (% of reading) | printed | −5.40, −29.1 to +18.3 | | | extracted, with logic |
+| output ripple, 50 mV at 1 MHz on VDD, 10 uA reading (% p-p) | ≤ 2 | 1.20 | 1.34 | 1.04 | extracted |
+| largest \|ΔIout/ΔVDD\| from 1 kHz to 2 MHz (uA/V) | ≤ 1.5 | 1.30 | 1.43 | 1.18 | extracted |
 | \|ΔIout/ΔVDD\| at 1 kHz (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | extracted |
-| Ix step 1 to 10 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.34 | | extracted |
-| Ix step 10 to 1 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.42 | | extracted |
-| supply current at (5, 5, 5), inputs excluded (uA) | ≤ 250 at tt | 132 | | | extracted |
-| geometric-mean loop phase margin (deg) | ≥ 60 | 71.9 | 92.7 | 68.7 | extracted |
-| squarer/divider loop phase margin (deg) | ≥ 60 | 66.9 | 67.7 | 63.8 | extracted |
+| Ix step 1 to 10 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | extracted |
+| Ix step 10 to 1 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | extracted |
+| supply current at (5, 5, 5), inputs excluded (uA) | ≤ 250 at tt | 137 | | | extracted |
+| geometric-mean loop phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | extracted |
+| squarer/divider loop phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | extracted |
 | start-up from 0 V on a VDD ramp | starts | yes | yes | yes | extracted |
-| output at Ix = Iy = 20 uA, Iw = 5 uA, no fold-back (uA) | ≥ full scale | 53.7 | 53.4 | 52.4 | extracted |
+| output fold-back above full scale, Ix, Iy to 20 uA (% of the full-scale reading) | ≥ 0 | 0 | 0 | 0 | extracted |
 | hysteresis of a current forced into SOD, 0 to 40 uA and back (% of output) | ≤ 1 | 0 | 0 | 0 | extracted |
-| return from the output held at 40 uA / from 40 uA forced into SOD (us) | ≤ 2 / printed | 1.12 / 2.85 | 0.98 / 2.44 | 1.30 / 3.26 | extracted |
+| return from the output held at 40 uA / from 40 uA forced into SOD (us) | ≤ 2 / printed | 1.14 / 2.86 | 0.98 / 2.45 | 1.35 / 3.28 | extracted |
 | trim range, code 0 / code 31 (% of Iz) | ≥ 5 each | −8.33 / +7.81 | −8.33 / +7.81 | −8.33 / +7.81 | schematic |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | schematic |
-| output noise at (10, 2, 5), 10 Hz to 1 MHz, `.noise` estimate (nA rms) | printed | 14.2 | 14.3 | 14.0 | extracted |
-| supply margin below VDD − 50 mV before the supply sensitivity doubles (mV) | ≥ 50 | 295 | 135 | 300 | extracted |
-| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 64 | 44 | extracted |
+| output noise at (10, 2, 5), 10 Hz to 1 MHz, `.noise` estimate (nA rms) | printed | 13.3 | 13.6 | 13.1 | extracted |
+| supply margin below VDD − 50 mV before the supply sensitivity doubles (mV) | ≥ 50 | 290 | 135 | 300 | extracted |
+| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 65 | 44 | extracted |
 | comparator decisions at ±¼ LSB of Iw | 2 of 2 | 2 | 2 | 2 | schematic |
-| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.06 | 0.01 | model and extracted |
-| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.80 | 1.78 | 1.89 | model |
+| model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.07 | 0.01 | model and extracted |
+| model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.78 | 1.88 | 1.69 | model |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | flow |
 
-Two rows are missed and stand open in `signoff/pending`: the mismatch spread after trim and the falling step. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
+Two rows are missed and stand open in `signoff/pending`: the mismatch spread after trim and the falling step. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
 
 ## Error before and after trim
 
@@ -79,27 +80,33 @@ The grid error is the worst of the 16 grid points in % of the 20 uA full scale. 
 
 | Corner | Before trim (% FS) | After trim (% FS) | After trim, outputs ≥ 2 uA (% of reading) | Worst point after trim |
 |---|---|---|---|---|
-| tt | 1.86 | 1.86 | 10.8 at (1, 10) | (2, 1), −1.86 % FS |
-| ss_cold | 2.47 | 1.84 | 15.5 at (1, 10) | (2, 1), −1.84 % FS |
-| ff_hot | 2.24 | 1.88 | 9.3 at (1, 10) | (10, 5), −1.88 % FS |
+| tt | 1.83 | 1.83 | 11.0 at (1, 10) | (2, 1), −1.83 % FS |
+| ss_cold | 2.71 | 1.95 | 15.8 at (1, 10) | (2, 1), −1.95 % FS |
+| ff_hot | 3.20 | 1.69 | 7.7 at (1, 10) | (10, 5), −1.69 % FS |
 
 These are the operating-point reference of the model testbench, at Iw = 5 uA and the calibrated code, on the extracted core. In % of reading the error is large at small outputs. An output below about 0.3 to 0.5 uA is cut off to zero, because the squarer/divider's output diode stops conducting once the loop asks for less current than its standing sink takes (for example (1, 1, 5), whose ideal output is 0.2 uA, reads −1.0 % FS, that is −100 % of reading, at every corner). Above 2 uA of output the largest error is at (1, 10), where the geometric-mean loop's standing current lifts Iz at unequal inputs.
 
-The model extends the grid to the whole specified range of Iw. Over Ix and Iy from 1 to 10 uA (12 values each) and Iw from 5 to 10 uA, with the model's own calibration at each Iw (`make linearity`, model runs of the same revision):
+The model extends the grid to the whole specified range of Iw. Over Ix and Iy from 1 to 10 uA (12 values each) and Iw from 5 to 10 uA, with the model's own calibration at each Iw (`make linearity`, the model testbench at each corner on the same commit, f6e56ed, after the whole run):
 
 | Corner | Iw (uA) | Code | Before trim (% FS) | After trim (% FS) | After trim, outputs ≥ 2 uA (% of reading) | Largest ideal output cut off (uA) |
 |---|---|---|---|---|---|---|
-| tt | 5 | 16 | 1.88 | 1.88 | 11.0 | 0.33 |
-| tt | 7.5 | 16 | 2.05 | 2.05 | 3.7 | 0.37 |
-| tt | 10 | 16 | 2.09 | 2.09 | 4.7 | 0.36 |
-| ss_cold | 5 | 18 | 2.56 | 1.86 | 15.8 | 0.33 |
-| ss_cold | 7.5 | 18 | 2.08 | 2.02 | 3.2 | 0.37 |
-| ss_cold | 10 | 18 | 2.13 | 2.08 | 3.9 | 0.36 |
-| ff_hot | 5 | 14 | 2.17 | 1.90 | 9.5 | 0.33 |
-| ff_hot | 7.5 | 14 | 1.96 | 2.02 | 3.7 | 0.37 |
-| ff_hot | 10 | 14 | 2.04 | 2.09 | 6.8 | 0.36 |
+| tt | 5 | 16 | 1.85 | 1.85 | 11.2 | 0.33 |
+| tt | 6.25 | 16 | 1.90 | 1.90 | 4.0 | 0.34 |
+| tt | 7.5 | 16 | 2.04 | 2.04 | 3.4 | 0.37 |
+| tt | 8.75 | 16 | 2.05 | 2.05 | 4.5 | 0.41 |
+| tt | 10 | 16 | 2.09 | 2.09 | 4.2 | 0.40 |
+| ss_cold | 5 | 17 | 2.80 | 1.97 | 16.0 | 0.33 |
+| ss_cold | 6.25 | 18 | 2.27 | 2.00 | 8.7 | 0.34 |
+| ss_cold | 7.5 | 18 | 2.14 | 2.09 | 3.5 | 0.37 |
+| ss_cold | 8.75 | 18 | 2.23 | 2.18 | 5.0 | 0.41 |
+| ss_cold | 10 | 18 | 2.32 | 2.27 | 4.6 | 0.43 |
+| ff_hot | 5 | 14 | 3.13 | 1.69 | 7.9 | 0.33 |
+| ff_hot | 6.25 | 14 | 1.72 | 1.74 | 3.4 | 0.34 |
+| ff_hot | 7.5 | 14 | 1.83 | 1.86 | 3.5 | 0.34 |
+| ff_hot | 8.75 | 14 | 1.91 | 1.93 | 4.6 | 0.38 |
+| ff_hot | 10 | 14 | 1.87 | 1.91 | 5.7 | 0.36 |
 
-The worst after-trim error over the whole range is 2.09 % FS (tt and ff_hot, Iw = 10 uA). The rows at 6.25 and 8.75 uA are in `build/linearity/summary.csv` after `make linearity`, whose model runs were made on the same revision as the whole run and give the same codes.
+The worst after-trim error over the whole range is 2.27 % FS (ss_cold, Iw = 10 uA). In % of reading, for outputs of 2 uA and more, it is 16.0 % at ss_cold and Iw = 5 uA, at (1, 10); at Iw = 7.5 and 10 uA it stays within 5.7 %. The model's code at Iw = 5 uA agrees with the transistors' at every corner.
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the whole run's folder and the linearity records.
 
@@ -111,23 +118,54 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the whole run's folder
 
 | Error at (10, 2, 5) (% of reading) | Transistors, 30 samples at tt | Model, 300 draws, tt | Model, ss_cold | Model, ff_hot |
 |---|---|---|---|---|
-| before trim, mean and σ | −7.30, 6.38 | 0.16, 8.46 | 0.98, 9.17 | 0.41, 7.40 |
-| after trim, mean and σ | −0.40, 1.98 | 0.04, 2.14 | 2.17, 2.51 | −1.80, 1.67 |
-| after trim, \|mean\| + 3σ | 6.35 | 6.44 | 9.70 | 6.81 |
-| samples railed at code 0 or 31 | 1 of 30 | 16 of 300 | 28 of 300 | 10 of 300 |
+| before trim, mean and σ | −5.40, 7.90 | 0.45, 7.39 | 1.78, 8.13 | 0.00, 6.35 |
+| after trim, mean and σ | +0.40, 1.49 | 0.39, 1.43 | 3.08, 1.71 | −2.12, 1.19 |
+| after trim, 3σ band | −4.07 to +4.86 | −3.89 to +4.67 | −2.06 to +8.22 | −5.68 to +1.44 |
+| samples railed at code 0 or 31 | 1 of 30 | 9 of 300 | 18 of 300 | 6 of 300 |
 
-The model draws the kit's threshold mismatch for every device group and calibrates each draw as the logic does. Its after-trim spread is an estimate. The largest first-order shares after trim at tt are the W replica legs (0.62 % each), the X copies into the sums (0.53 % each), the geometric-mean Y sink (0.54 %) and the W reference and calibration diodes (0.44 % each).
+The transistor samples are 30 fixed-seed Monte Carlo samples of the whole circuit with the logic at tt; each sample's code is printed in its log, and the codes run from 4 to 31. The one sample at code 31 reads −22.7 % before trim, beyond the +16 % that code 31 adds, and −4.49 % after; the other 29 give a mean of +0.57 % and σ 1.19 % after trim. The model draws the kit's threshold mismatch for every device group and calibrates each draw as the logic does. At ss_cold and ff_hot most of the model's mean is the nominal error of (10, 2, 5) after trim, the loops' shape at that point. The row needs the three-sigma band within ±3 %, that is σ ≤ 1.0 % at zero mean, and the note Mismatch sizing of the headroom core records the three attempts and why the remaining groups cannot grow without breaking a settling or stability row.
+
+### Mismatch budget
+
+The model's first-order shares of the error at (10, 2, 5), σ in % of reading, by device group, before and after trim, with each group's devices (units and W/L in um). A group that only carries calibration currents has no share before trim, and a group that the calibration sees on both sides (the Y diode, the W half-scale legs) has almost none after it. From `make budget` on the whole run above.
+
+| Group | Devices | before, tt | before, ss_cold | before, ff_hot | after, tt | after, ss_cold | after, ff_hot |
+|---|---|---|---|---|---|---|---|
+| geometric-mean loop devices | 4 x pfet_01v8_lvt 20/8 | 3.14 | 3.46 | 2.69 | 0.43 | 0.44 | 0.39 |
+| squarer/divider loop devices | 4 x pfet_01v8_lvt 20/8 | 3.93 | 4.39 | 3.34 | 0.28 | 0.28 | 0.25 |
+| X diode | 4 x nfet_01v8 12/6 | 0.30 | 0.33 | 0.25 | 0.08 | 0.07 | 0.07 |
+| X copy to the follower | 4 x nfet_01v8 12/6 | 1.02 | 1.09 | 0.89 | 0.27 | 0.29 | 0.24 |
+| X quarter legs into the sums | 2 x nfet_01v8 12/6 | 1.02 | 1.07 | 0.91 | 0.49 | 0.50 | 0.45 |
+| Y diode | 4 x nfet_01v8 8/4 | 0.59 | 0.62 | 0.52 | 0.02 | 0.01 | 0.03 |
+| Y copy to the follower | 4 x nfet_01v8 8/4 | 0.87 | 0.92 | 0.77 | 0.26 | 0.29 | 0.22 |
+| Y quarter legs into the sums | 2 x nfet_01v8 8/4 | 0.40 | 0.43 | 0.35 | 0.40 | 0.43 | 0.34 |
+| Iz generator | 4 x nfet_01v8 8/2 | 3.29 | 3.51 | 2.86 | 0.12 | 0.12 | 0.10 |
+| scaled Iz diode and legs | 6 x nfet_01v8 8/4 | 2.03 | 2.17 | 1.77 | 0.06 | 0.06 | 0.05 |
+| output generator | 10 x nfet_01v8 4/2 | 3.14 | 3.38 | 2.71 | 0.16 | 0.14 | 0.17 |
+| geometric-mean standing sinks | 4 x nfet_01v8 13.9/16 | 0.47 | 0.51 | 0.41 | 0.15 | 0.15 | 0.13 |
+| squarer/divider standing sinks | 4 x nfet_01v8 9.2/16 | 0.70 | 0.75 | 0.60 | 0.08 | 0.08 | 0.08 |
+| bias reference diode | 4 x nfet_01v8 4/4 | 0.10 | 0.11 | 0.09 | 0.10 | 0.11 | 0.09 |
+| W diode | 8 x nfet_01v8 16/8 | 0.22 | 0.24 | 0.19 | 0.22 | 0.24 | 0.19 |
+| W half-scale and sum legs | 6 x nfet_01v8 16/8 | 0.83 | 0.89 | 0.72 | 0.07 | 0.07 | 0.07 |
+| comparator reference | 8 x nfet_01v8 16/8 + 2 x nfet_01v8 1/3.5 | 0.00 | 0.00 | 0.00 | 0.22 | 0.24 | 0.19 |
+| W replica legs to the folds | 8 x nfet_01v8 16/8 | 0.00 | 0.00 | 0.00 | 0.44 | 0.47 | 0.38 |
+| PMOS folds | 6 x pfet_01v8 32/8 | 0.00 | 0.00 | 0.00 | 0.76 | 0.81 | 0.67 |
+| trim DAC | 46 x pfet_01v8 5.3/4 | 1.23 | 1.33 | 1.06 | 0.03 | 0.03 | 0.02 |
+| output mirror | 3 x pfet_01v8 32/2 | 1.46 | 1.57 | 1.29 | 0.01 | 0.01 | 0.02 |
+| root sum of squares | | 7.66 | 8.34 | 6.60 | 1.32 | 1.40 | 1.18 |
+
+The root sum of squares is the first-order estimate; the draws above also hold the second-order terms and the quantisation of the code (one step is 1.04 % of reading, σ 0.30 %). After trim the largest groups are the PMOS folds, the X and Y quarter legs into the sums, the W replica legs and the geometric-mean loop devices.
 
 ## Dynamics and supply
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply current at (5, 5, 5) (uA) | 132 | | |
-| calibration time from PG (us) | 9.05 | 9.06 | 9.05 |
-| Ix step 1 to 10 uA / 10 to 1 uA, settling to 1 % (us) | | 1.34 / 2.42 | |
-| geometric-mean / squarer-divider phase margin (deg) | 71.9 / 66.9 | 92.7 / 67.7 | 68.7 / 63.8 |
-| output ripple, 50 mV at 1 MHz (% p-p of 10 uA) | 1.25 | 1.38 | 1.07 |
-| \|ΔIout/ΔVDD\| at 1 kHz / worst to 2 MHz (uA/V) | 0.74 / 1.33 | 0.82 / 1.46 | 0.67 / 1.20 |
+| supply current at (5, 5, 5) (uA) | 137 | | |
+| calibration time from PG (us) | 9.05 | 9.05 | 9.05 |
+| Ix step 1 to 10 uA / 10 to 1 uA, settling to 1 % (us) | | 1.36 / 2.47 | |
+| geometric-mean / squarer-divider phase margin (deg) | 70.8 / 67.3 | 90.7 / 68.1 | 67.5 / 63.4 |
+| output ripple, 50 mV at 1 MHz (% p-p of 10 uA) | 1.20 | 1.34 | 1.04 |
+| \|ΔIout/ΔVDD\| at 1 kHz / worst to 2 MHz (uA/V) | 0.74 / 1.30 | 0.82 / 1.43 | 0.67 / 1.18 |
 
 The supply sensitivity rises by about 5 dB from its 1 kHz floor to its worst point near 650 kHz, at every corner.
 
@@ -141,14 +179,14 @@ The output noise at (10, 2, 5) and code 16, integrated from 10 Hz to 1 MHz, is a
 
 | Output noise (nA rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `.noise` on the whole IP | 14.2 | 14.3 | 14.0 |
-| model, thermal and flicker of loop devices, feeders and mirror legs | 14.5 | 14.7 | 14.3 |
-| model, thermal part / flicker part | 11.7 / 8.6 | 11.5 / 9.1 | 11.9 / 7.9 |
+| `.noise` on the whole IP | 13.3 | 13.6 | 13.1 |
+| model, thermal and flicker of loop devices, feeders and mirror legs | 13.6 | 13.8 | 13.3 |
+| model, thermal part / flicker part | 11.6 / 7.1 | 11.5 / 7.6 | 11.6 / 6.5 |
 
-The largest model sources at tt are the squarer/divider's output diode units (4.5 nA), the half-scale W copy and the Iz copy (3.8 nA each) and the X input copy (3.1 nA).
+The largest model sources at tt are the squarer/divider's output diode units (4.5 nA), the Iz output copy (3.8 nA), the half-scale W copy (3.4 nA) and the AZ units (2.8 nA each).
 
 ## Layout
 
-The core (both loops, their feeders and compensation, the standing-current sinks, every mirror unit and sum leg, the Iw replica legs and the Iz and output generators) is drawn by `layout/core.py` in 108,349 um². `signoff run signoff/core.toml` finds zero DRC errors in KLayout and Magic and an LVS match.
+The core (both loops, their feeders and compensation, the standing-current sinks, every mirror unit and sum leg, the Iw replica legs and the Iz and output generators) is drawn by `layout/core.py` in 120,560 um², with 7.7 pF of extracted wiring capacitance (the sum of the 560 capacitors of the Magic extraction). `signoff run signoff/core.toml` of 2026-12-24 at commit f6e56ed found zero DRC errors in KLayout and Magic and an LVS match (SIGNOFF PASS). Every unit array of the core, the W, X and standing-sink arrays that grew in this revision among them, is placed point-symmetric about its own centre (common centroid), with a dummy at each row end, and the two loops' devices are interleaved A B B A; the core's own DC testbench reads a geometric-mean departure of 6.51, 9.06 and 4.71 % at tt, ss_cold and ff_hot against its 13 %.
 
 ![Drawn core](plots/drawn_core.png)

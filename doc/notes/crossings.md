@@ -1,7 +1,5 @@
 # Corner crossings
 
-The figures in this note come from the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), so they do not describe the present core.
-
 The three sign-off corners pair each process corner with one end of the supply and temperature ranges: ss with 1.71 V, 0 °C and slow passives, ff with 1.89 V, 85 °C and fast passives. The specification's ranges (1.71 to 1.89 V, 0 to 85 °C) also allow the other combinations, so each block's shortest testbench, and the loop testbenches, run once at four crossings before the corners count as closed. `make crossings` does it outside CI and collects signoff's own lines in `build/crossings/summary.txt`.
 
 `tools/crossings.toml` includes the sign-off configuration whole and adds only the four corners, so every testbench, row and limit is the one CI judges. It lives outside `signoff/` so that CI, which signs off every configuration there, does not repeat every testbench at seven corners.
@@ -25,25 +23,36 @@ The top-level testbenches hold the trim code at 16 and never strobe the latch, s
 
 ## Results
 
-From `make crossings` on 2026-12-24, core extracted, other blocks schematic. The loop-sensitive testbenches (ripple, stability, and step at ff_hot_rc_high) were run again with `signoff sim tools/crossings.toml BENCH --corner C` after the geometric-mean X capacitor went from 50 to 60 um, and those figures are the ones given. The others come from the run before that change.
+From `make crossings` on 2026-12-24 at commit f6e56ed, the same tree as the whole run named in the datasheet, core extracted, other blocks schematic. Every testbench ran once at each crossing; nothing was rerun.
 
 | Testbench | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Limit |
 |---|---|---|---|---|---|---|
-| idd | supply current (uA) | 123.8 | 152.1 | 113.7 | 179.3 | ≤ 250 at tt only |
-| idd | Iout at (5, 5, 5), code 16 (uA) | 5.24 | 5.25 | 4.97 | 5.49 | none |
+| idd | supply current (uA) | 129.4 | 157.5 | 119.8 | 184.0 | ≤ 250 at tt only |
+| idd | Iout at (5, 5, 5), code 16 (uA) | 4.98 | 5.03 | 4.91 | 5.09 | none |
 | dac | trim down / up (% of Iz) | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | ≥ 5 |
 | dac | step error (LSB) | 0.0026 | 0.0043 | 0.0027 | 0.0035 | ≤ 0.5 |
 | comparator | correct decisions | 2 | 2 | 2 | 2 | 2 |
 | comparator | strobe to CMP (ns) | 1.19 | 1.02 | 1.58 | 0.86 | none |
 | startup | started | 1 | 1 | 1 | 1 | 1 |
-| step | settling to 1 % (us) | 1.11 | 1.13 | 0.91 | 1.44 | ≤ 1.5 at ss_cold only |
-| ripple | output ripple (% p-p) | 2.69 | 2.57 | 3.07 | 2.01 | ≤ 2 |
-| headroom | supply margin (mV) | 260 | 160 | 55 | 295 | ≥ 50 |
-| stability | gm / sd phase margin (deg) | 70.9 / 72.4 | 62.6 / 61.1 | 65.5 / 61.0 | 71.5 / 68.5 | ≥ 60 |
+| step | Ix 1 to 10 uA, settling to 1 % (us) | 1.37 | 1.51 | 1.17 | 1.75 | ≤ 1.5 at ss_cold only |
+| ripple | output ripple (% p-p) | 1.24 | 1.08 | 1.61 | 0.85 | ≤ 2 |
+| headroom | supply margin (mV) | 300 | 220 | 135 | 300 | ≥ 50 |
+| headroom | smallest VDS − VDSAT in the stacks (mV) | 75 | 41 | 65 | 44 | ≥ 40 |
+| headroom | largest leg / cascode VDSAT (mV) | 96 / 76 | 123 / 96 | 96 / 76 | 123 / 95 | stretch 120 / 80 |
+| stability | gm / sd phase margin (deg) | 79.8 / 66.6 | 63.0 / 63.2 | 67.4 / 65.9 | 73.5 / 66.4 | ≥ 60 |
 
-Every block works at all four crossings.
+Every block works at all four crossings, and every row with a limit at all corners is met at every crossing.
 
-## Misses and what was done
+## What the crossings show
+
+- **Rising step at the ff crossings.** 1.51 us at ff_hot_lv and 1.75 us at ff_hot_rc_high, against the 1.5 us that the row states at ss_cold only; ss_cold itself reads 1.36 us in the whole run. The step is not a row at these corners, so nothing is pending for it, but it is the slowest of the four crossings and the limit would be missed there if it held at every corner. High capacitors slow the M3 follower, as on the earlier revision (1.44 us there). The crossings were not run on the headroom revision before the mismatch sizing, so how much of the rise comes from the headroom revision and how much from the larger X and W units is not known. Not changed.
+- **Stack headroom at ff_hot_lv.** 40.9 mV against 40, the narrowest point of the four: a low supply with the ff stacks' larger VDSAT at 85 °C. Met, with under 1 mV to spare.
+- **Leg and cascode VDSAT at the ff crossings.** 123 and 96 mV, as at ff_hot, against the stretch budget of 120 and 80 mV; the temperature sets them, not the supply or the passives.
+- **Supply ripple.** Met at every crossing; the worst is ss_cold_rc_low at 1.61 % p-p, where the low supply and the low passives meet.
+- **Supply margin at ss_cold_rc_low.** 135 mV, the same as ss_cold, so the passives do not move it.
+
+## On the revision before the headroom revision
+The first crossing runs were made on the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), and these figures belong to it.
 
 - **Geometric-mean phase margin at ff_hot_lv.** The first run read 58.6 deg, at the X follower at (1, 10) from its closed-loop fit. The X capacitor went from 50 to 60 um (the note Core revision: headroom, floating gate legs and supply path, attempt 7), which gives 62.6 deg there and keeps the step at ss_cold at 1.12 us. Mended; the case stays in `make crossings`.
 - **Supply ripple.** Missed at three of the four crossings, as at the sign-off corners, and pending there. The worst is ss_cold_rc_low (3.07 %), where the low supply and the low passives meet. Before the input steering switches were widened it read 12.0 % there.

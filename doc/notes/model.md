@@ -48,28 +48,29 @@ A feeder's drain noise enters its loop's diode or M3 branch, held back by its fo
 The bench measures each network's series R and C at 1 MHz in its own run (about 2.9 to 3.4 kΩ on the geometric-mean gates and 13 to 16 kΩ on SDX between ff_hot and ss_cold). With the follower's loop gain gm·(R + 1/j2πfC), the part of the drain noise that reaches the loop is jf / (jf(1 + gm·R) + gm/2πC). The output noise is integrated from 10 Hz to 1 MHz, as in the `noise` testbench. The clocked comparator is outside the estimate, and so are the bias block and the calibration-only legs.
 
 ## Results
-Runs `signoff sim signoff/putratio.toml model --corner tt`, then `--corner ss_cold` and `--corner ff_hot`, on 006d9d9 after `make all`, core extracted, other blocks schematic. These are single-bench runs, not the whole run. The model, cells and benches of the runs are those of 006d9d9. The model testbench of the whole run at commit 0b25344 gave the same figures at every corner.
+The model testbench of the whole run `signoff run signoff/putratio.toml` of 2026-12-24 at commit f6e56ed, core extracted, other blocks schematic.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model / transistor code | 16 / 16 | 18 / 18 | 14 / 14 |
-| model / transistor grid error before trim, code 16 (% FS) | 1.80 / 1.86 | 2.56 / 2.47 | 2.17 / 2.24 |
-| model / transistor grid error after trim (% FS) | 1.80 / 1.86 | 1.78 / 1.84 | 1.89 / 1.88 |
-| agreement (% FS) | 0.054 | 0.056 | 0.006 |
-| largest pointwise difference (% FS) | 0.068 | 0.094 | 0.079 |
+| model / transistor code | 16 / 16 | 17 / 17 | 14 / 14 |
+| model / transistor grid error before trim, code 16 (% FS) | 1.78 / 1.83 | 2.80 / 2.71 | 3.13 / 3.20 |
+| model / transistor grid error after trim (% FS) | 1.78 / 1.83 | 1.88 / 1.95 | 1.69 / 1.69 |
+| agreement (% FS) | 0.046 | 0.073 | 0.006 |
+| largest pointwise difference (% FS) | 0.068 | 0.091 | 0.074 |
 | law fit rms (mV) | 0.015 | 0.018 | 0.015 |
-| fitted offset, geometric mean / squarer-divider (mV) | −0.021 / −0.010 | −0.022 / −0.006 | −0.012 / −0.028 |
-| block fit rms, geometric mean / squarer-divider (nA) | 1.4 / 1.5 | 1.4 / 2.3 | 1.7 / 1.1 |
-| mismatch before trim, mean and σ (% of reading) | 0.16, 8.46 | 0.98, 9.17 | 0.41, 7.40 |
-| mismatch before trim, \|mean\| + 3σ (% of reading) | 25.5 | 28.5 | 22.6 |
-| mismatch after trim, mean and σ (% of reading) | 0.04, 2.14 | 2.17, 2.51 | −1.80, 1.67 |
-| mismatch after trim, \|mean\| + 3σ (% of reading) | 6.44 | 9.70 | 6.81 |
-| samples at code 0 or 31, of 300 | 16 | 28 | 10 |
-| noise, model / .noise (nA rms) | 14.51 / 14.19 | 14.67 / 14.34 | 14.29 / 13.97 |
+| fitted offset, geometric mean / squarer-divider (mV) | −0.020 / −0.011 | −0.019 / −0.006 | −0.009 / −0.030 |
+| block fit rms, geometric mean / squarer-divider (nA) | 1.4 / 1.5 | 1.3 / 2.4 | 1.6 / 1.0 |
+| mismatch before trim, mean and σ (% of reading) | 0.45, 7.39 | 1.78, 8.13 | 0.00, 6.35 |
+| mismatch before trim, \|mean\| + 3σ (% of reading) | 22.6 | 26.2 | 19.0 |
+| mismatch after trim, mean and σ (% of reading) | 0.39, 1.43 | 3.08, 1.71 | −2.12, 1.19 |
+| mismatch after trim, \|mean\| + 3σ (% of reading) | 4.67 | 8.22 | 5.68 |
+| first-order σ after trim, root sum of the group shares (% of reading) | 1.32 | 1.40 | 1.18 |
+| samples at code 0 or 31, of 300 | 9 | 18 | 6 |
+| noise, model / .noise (nA rms) | 13.59 / 13.34 | 13.80 / 13.55 | 13.31 / 13.06 |
 
-The agreement and the model's grid error are met at every corner. The worst point is (2, 1) uA at tt and ss_cold and (10, 5) uA at ff_hot, the same on the model and on the transistors. The noise estimate is 2.3 % above `.noise` at every corner, and the largest shares at tt are the output diode units (4.5 nA), the half-scale W copy and the Iz output copies (3.8 nA each) and the X input copy (3.1 nA).
+The agreement and the model's grid error are met at every corner. The noise estimate is 1.9 % above `.noise` at every corner.
 
-The model's after-trim spread misses the 3 % stretch row at every corner. The transistor mismatch testbench has not been run on this revision, so the estimate has no transistor figure beside it yet. Part of the spread is the tail of samples whose code rails, since the before-trim σ of 7.4 to 9.2 % of reading uses most of the trim span of about ±16 %. The largest first-order shares after trim at tt are the W replica legs (0.62 % each), the Y sink of the geometric-mean loop (0.54 %), the X quarter legs into the sums (0.53 % each), and the W reference, W diode and calibration diodes (0.44 % each).
+The model's after-trim spread misses the 3 % stretch row at every corner. At tt it lies close to the transistors' 30 samples of the same run (mean +0.40 %, σ 1.49 %); before trim the samples give a mean of −5.40 % and σ 7.90 %, a mean that the model's draws do not show (+0.45 %). At ss_cold and ff_hot most of |mean| + 3σ is the nominal error at (10, 2, 5) after trim, the loops' shape at that point. The group shares are in the datasheet's section Mismatch budget (`make budget`); the largest after trim at tt are the PMOS folds (0.76 %), the X quarter legs into the sums (0.49 %), the W replica legs (0.44 %), the geometric-mean loop devices (0.43 %) and the Y quarter legs (0.40 %). The sizing and its attempts are in the note Mismatch sizing of the headroom core.
 
 ## Attempts on the agreement
 Attempts 1 to 3 belong to the previous revision of the core (loop devices 10/8 um, cascodes on VCN, sums at the loop nodes).
@@ -83,4 +84,4 @@ Attempts 1 to 3 belong to the previous revision of the core (loop devices 10/8 u
 A first estimate shaped every source ahead of the squarer/divider by the geometric-mean block's response from XIN to IZ as well. That response peaks by 1.4 at 300 kHz and 2.6 at 1 MHz through the quarter legs that carry the input straight into the sums, which the loop's own devices do not share, and the estimate read 16.7 nA at tt against 13.9 nA from `.noise`. A feeder taken as entering its loop above the loop's own bandwidth read 5.8 nA against 0.6 nA. With the geometric-mean loop flat and the follower's loop gain on the feeders, the estimate came within 1 % of `.noise` at every corner of that revision.
 
 ## Model fault
-`tests/faults/half_scale_unit.patch` draws the half-scale Iw copy to the squarer/divider X follower (the XWH units, 16/8 um under XWHC on VCL) with five units instead of four, and the layout is rebuilt from the patched netlist. The model sees the slip only through its block runs. In `signoff sim signoff/putratio.toml model --corner tt` on a copy of the tree with the patch applied, the squarer/divider offset ran to its 20 mV bound with a block fit of 216 nA rms, the model and the transistors both calibrated to code 31, and the model's grid error after calibration read 15.2 % FS against the 2.5 % FS of the project row `model_grid_error` (the static-error limit held on the model). The agreement row missed as well, at 2.7 % FS.
+`tests/faults/half_scale_unit.patch` draws the half-scale Iw copy to the squarer/divider X follower (the XWH units, 16/8 um under XWHC on VCL) with five units instead of four, and the layout is rebuilt from the patched netlist. The model sees the slip only through its block runs. In the fault stage of the whole run above (the model testbench on a copy of the tree with the patch applied), the squarer/divider offset ran to its 20 mV bound at every corner with block fits of 218, 155 and 327 nA rms at tt, ss_cold and ff_hot, the model and the transistors both calibrated to code 31, and the model's grid error after calibration read 15.0, 19.9 and 8.0 % FS against the 2.5 % FS of the project row `model_grid_error` (the static-error limit held on the model). The agreement read 2.71, 0.46 and 7.31 % FS.
