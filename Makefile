@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/putratio.toml
+CONFIG4 := signoff/putratio4.toml
 
-.PHONY: all typical test signoff crossings supply-split linearity budget plots clean
+.PHONY: all typical typical4 test signoff crossings supply-split linearity budget plots clean
 
 all: rtl gmid layout
 
@@ -18,9 +19,16 @@ typical: all
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 	@cat build/signoff/putratio.sim.chain/spec/table.md
 
+# FOUR CHANNELS AT TYPICAL
+# putratio4's chain, the four channels calibrated in parallel by the logic
+typical4: all
+	$(SIGNOFF) sim $(CONFIG4) chain4 --corner tt
+	@cat build/signoff/putratio4.sim.chain4/spec/table.md
+
 # WHOLE SIGN-OFF
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG4)
 
 # CORNER CROSSINGS
 # each block's shortest testbench, and the loop benches, at the crossings of the

@@ -668,6 +668,15 @@ def main():
         print(f"model_mismatch_after_sigma_pct = {np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_after_3sigma_pct = {abs(np.mean(after)) + 3 * np.std(after, ddof=1):.4f}")
         print(f"model_mismatch_codes_at_rail = {int(np.sum((codes == 0) | (codes == 31)))}")
+
+        # GAIN SPREAD BETWEEN CHANNELS
+        # Disjoint pairs of draws stand for two channels on one reference. The splitter's
+        # Iw copies are outside the model's draws.
+        half = len(after) // 2
+        pairs = after[0:2 * half:2] - after[1:2 * half:2]
+        print(f"model_pair_count = {half}")
+        print(f"model_pair_spread_sigma_pct = {np.std(pairs, ddof=1):.4f}")
+        print(f"model_pair_spread_3sigma_pct = {abs(np.mean(pairs)) + 3 * np.std(pairs, ddof=1):.4f}")
         parts = mismatch_parts(chain, geometries, coefficients)
         with open(os.path.join(folder, "mismatch_parts.csv"), "w") as handle:
             handle.write("source,before_sigma_pct,after_sigma_pct\n")

@@ -1,0 +1,115 @@
+cross4: channel 0's Ix stepped from 1 to 10 uA at 4 us, the other channels' outputs watched
+.include cells/putratio4.spice
+
+* SUPPLY AND RAILS
+* 5 Ohm in each rail stands for the pad, bond wire and grid shared by the
+* four channels
+vsupply supply 0 {vdd}
+rvdd supply vdd 5
+rvss vss 0 5
+
+* INPUT CURRENTS
+* column-source model: ideal source in parallel with 1 GOhm and 1 pF; the
+* series 0 V sources measure what really enters each pin
+ix0 0 nx0 pwl(0 1u 4u 1u 4.01u 10u)
+iy0 0 ny0 dc 5u
+ix1 0 nx1 dc 5u
+iy1 0 ny1 dc 5u
+ix2 0 nx2 dc 10u
+iy2 0 ny2 dc 2u
+ix3 0 nx3 dc 10u
+iy3 0 ny3 dc 10u
+iw 0 nw dc 5u
+ib 0 nb dc 5u
+rx0 nx0 0 1g
+cx0 nx0 0 1p
+rx1 nx1 0 1g
+cx1 nx1 0 1p
+rx2 nx2 0 1g
+cx2 nx2 0 1p
+rx3 nx3 0 1g
+cx3 nx3 0 1p
+ry0 ny0 0 1g
+cy0 ny0 0 1p
+ry1 ny1 0 1g
+cy1 ny1 0 1p
+ry2 ny2 0 1g
+cy2 ny2 0 1p
+ry3 ny3 0 1g
+cy3 ny3 0 1p
+rw nw 0 1g
+cw nw 0 1p
+rb nb 0 1g
+cb nb 0 1p
+vmx0 nx0 pinx0 0
+vmy0 ny0 piny0 0
+vmx1 nx1 pinx1 0
+vmy1 ny1 piny1 0
+vmx2 nx2 pinx2 0
+vmy2 ny2 piny2 0
+vmx3 nx3 pinx3 0
+vmy3 ny3 piny3 0
+vmw nw pinw 0
+vmb nb pinb 0
+
+* OUTPUT LOADS
+rout0 pinout0 nout0 1k
+cout0 pinout0 0 1p
+vout0 nout0 0 0.9
+rout1 pinout1 nout1 1k
+cout1 pinout1 0 1p
+vout1 nout1 0 0.9
+rout2 pinout2 nout2 1k
+cout2 pinout2 0 1p
+vout2 nout2 0 0.9
+rout3 pinout3 nout3 1k
+cout3 pinout3 0 1p
+vout3 nout3 0 0.9
+
+* LOGIC LEVELS
+* normal mode at the nominal code on every channel, held by the testbench
+vhold hold vss {vdd}
+vstrobe strobe vss 0
+vcal0 cal0 vss 0
+vt4_0 t4_0 vss {vdd}
+vt3_0 t3_0 vss 0
+vt2_0 t2_0 vss 0
+vt1_0 t1_0 vss 0
+vt0_0 t0_0 vss 0
+vcal1 cal1 vss 0
+vt4_1 t4_1 vss {vdd}
+vt3_1 t3_1 vss 0
+vt2_1 t2_1 vss 0
+vt1_1 t1_1 vss 0
+vt0_1 t0_1 vss 0
+vcal2 cal2 vss 0
+vt4_2 t4_2 vss {vdd}
+vt3_2 t3_2 vss 0
+vt2_2 t2_2 vss 0
+vt1_2 t1_2 vss 0
+vt0_2 t0_2 vss 0
+vcal3 cal3 vss 0
+vt4_3 t4_3 vss {vdd}
+vt3_3 t3_3 vss 0
+vt2_3 t2_3 vss 0
+vt1_3 t1_3 vss 0
+vt0_3 t0_3 vss 0
+
+* DEVICE UNDER TEST
+xdut vdd vss pinw pinb pinx0 piny0 pinout0 pinx1 piny1 pinout1 pinx2 piny2 pinout2 pinx3 piny3 pinout3 hold strobe cal0 cal1 cal2 cal3
++ t0_0 t1_0 t2_0 t3_0 t4_0 t0_1 t1_1 t2_1 t3_1 t4_1 t0_2 t1_2 t2_2 t3_2 t4_2 t0_3 t1_3 t2_3 t3_3 t4_3
++ cmp0 cmp1 cmp2 cmp3 iwok putratio4
+
+.control
+set num_threads=1
+save i(vout0) i(vout1) i(vout2) i(vout3)
+tran 2n 8u 0 5n
+let iout0 = i(vout0)
+let iout1 = i(vout1)
+let iout2 = i(vout2)
+let iout3 = i(vout3)
+set wr_singlescale
+set wr_vecnames
+wrdata cross4.dat iout0 iout1 iout2 iout3
+.endc
+.end
