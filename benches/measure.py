@@ -15,8 +15,22 @@ CHAIN_START = 15e-6
 CHAIN_EDGE = 10e-9
 CHAIN_IDLE = 10e-6  # Ix and Iy during calibration
 CHAIN_WINDOW = 1e-6  # read at the end of each dwell
+CHAIN_IW = 5e-6
+LOW_END = 1e-6  # ideal outputs up to this form the low end of the grid
 DWELL = 3e-6
 LONGER_DWELLS = {(1, 1): 5.5e-6, (1, 5): 4e-6, (1, 10): 3.5e-6, (2, 1): 6e-6, (2, 2): 4e-6, (2, 5): 4e-6, (5, 1): 4e-6, (5, 2): 3.5e-6, (10, 1): 4.5e-6}  # (Ix, Iy) in uA
+
+# STEPS
+STEP_AT = 2e-6  # Ix steps in the step and fall decks
+
+# TRANSFER CURVE
+# file, label, Iw and the fixed Iy (None where Iy follows Ix); Ix runs from 1 to 10 uA
+TRANSFER_SERIES = [
+    ("transfer_iw10.dat", "Ix = Iy, Iw = 10 uA", 10e-6, None),
+    ("transfer_iw5.dat", "Ix = Iy, Iw = 5 uA", 5e-6, None),
+    ("transfer_ix.dat", "Iy = 1 uA, Iw = 10 uA", 10e-6, 1e-6),
+]
+TRANSFER_SPAN = (1e-6, 10e-6)
 
 # RECOVERY
 RECOVERY_POINTS = [2, 10]  # Ix in uA at Iy = 10, Iw = 5 uA
@@ -158,19 +172,38 @@ def check_pwl(found, expected, source):
             )
 
 
-def grid_error(table, schedule, window):
-    """Worst product error over the grid, read over the end of each dwell, as a percentage of full scale."""
+def point_errors(table, schedule, window):
+    """Product error of each grid point, read over the end of its dwell, as a percentage of full scale."""
     time = column(table, "time")
-    worst = 0.0
+    errors = []
     for ix, iy, begin, end in schedule:
         currents = [average(time, column(table, name), end - window, end) for name in ("iout", "ix", "iy", "iw")]
         for name, measured, applied in (("Ix", currents[1], ix), ("Iy", currents[2], iy)):
             if abs(measured / applied - 1) > 0.02:
                 raise MeasureError(f"{name} reads {measured:g} A where the schedule applies {applied:g} A at {end:g} s")
-        error = product_error(*currents) / FULL_SCALE * 100
-        if abs(error) > abs(worst):
-            worst = error
-    return abs(worst)
+        errors.append(product_error(*currents) / FULL_SCALE * 100)
+    return errors
+
+
+def grid_error(table, schedule, window):
+    """Worst product error over the grid, as a percentage of full scale."""
+    return max(abs(error) for error in point_errors(table, schedule, window))
+
+
+def low_end_error(table, schedule, window, iw=CHAIN_IW, ceiling=LOW_END):
+    """Worst product error over the grid points whose ideal output is at most ceiling, and that point."""
+    low = [index for index, (ix, iy, _, _) in enumerate(schedule) if ix * iy / iw <= ceiling * (1 + 1e-9)]
+    if not low:
+        raise MeasureError(f"no grid point has an ideal output of {ceiling:g} A or less")
+    time, measured = column(table, "time"), column(table, "iw")
+    for index in low:
+        end = schedule[index][3]
+        level = average(time, measured, end - window, end)
+        if abs(level / iw - 1) > 0.02:
+            raise MeasureError(f"Iw reads {level:g} A where the low end is taken at {iw:g} A, at {end:g} s")
+    errors = point_errors(table, schedule, window)
+    worst = max(low, key=lambda index: abs(errors[index]))
+    return abs(errors[worst]), schedule[worst][:2]
 
 
 def grid_drift(table, schedule, span=1e-6, window=0.2e-6):
@@ -205,6 +238,68 @@ def settle_time(time, values, step_at, band, final=None):
     if last_outside > step_at + 0.8 * (time[-1] - step_at):
         raise MeasureError("does not stay settled for the last fifth of the run")
     return last_outside - step_at
+
+
+def wrong_way(time, values, step_at, window=0.2e-6):
+    """Largest excursion after a step against the direction of its final move, as a percentage of the level before it."""
+    before = average(time, values, step_at - window, step_at)
+    after = average(time, values, time[-1] - window, time[-1])
+    if before <= 0:
+        raise MeasureError(f"the output before the step reads {before:g}")
+    if abs(after - before) < 1e-3 * before:
+        raise MeasureError("the output does not move with the step")
+    direction = 1.0 if after > before else -1.0
+    excursion = max((direction * (before - v) for t, v in zip(time, values) if t > step_at), default=None)
+    if excursion is None:
+        raise MeasureError("no point after the step")
+    return max(excursion, 0.0) / before * 100
+
+
+def transfer_curve(path, iw, iy=None, span=TRANSFER_SPAN):
+    """Ideal output and Iout of one sweep, after checking the pin currents against what the sweep should apply."""
+    table = read_table(path)
+    ix_pin, iy_pin, iw_pin, iout = (column(table, name) for name in ("ix", "iy", "iw", "iout"))
+    if abs(ix_pin[0] / span[0] - 1) > 0.02 or abs(ix_pin[-1] / span[1] - 1) > 0.02:
+        raise MeasureError(f"{path}: Ix runs from {ix_pin[0]:g} to {ix_pin[-1]:g} A, not from {span[0]:g} to {span[1]:g} A")
+    for index, (x, y, w) in enumerate(zip(ix_pin, iy_pin, iw_pin)):
+        expected = x if iy is None else iy
+        if abs(y / expected - 1) > 0.02 or abs(w / iw - 1) > 0.02:
+            raise MeasureError(f"{path}: point {index + 1} has Iy = {y:g} A and Iw = {w:g} A, expected {expected:g} and {iw:g} A")
+    return [x * y / w for x, y, w in zip(ix_pin, iy_pin, iw_pin)], iout
+
+
+def transfer_curves(folder):
+    """Label, ideal output and Iout of each sweep of the transfer testbench."""
+    return [(label, *transfer_curve(os.path.join(folder, name), iw, iy)) for name, label, iw, iy in TRANSFER_SERIES]
+
+
+def dead_zone(ideal, iout):
+    """Largest ideal output at which Iout is below half of it, interpolated to where it reaches half; 0 if never."""
+    if len(ideal) < 2 or len(iout) != len(ideal):
+        raise MeasureError("the transfer curve is too short")
+    if any(value <= 0 for value in ideal):
+        raise MeasureError("an ideal output is not positive")
+    points = sorted(zip(ideal, iout))
+    ratios = [out / value for value, out in points]
+    below = [index for index, ratio in enumerate(ratios) if ratio < 0.5]
+    if not below:
+        return 0.0
+    last = below[-1]
+    if last == len(points) - 1:
+        return points[last][0]
+    (i0, _), (i1, _) = points[last], points[last + 1]
+    r0, r1 = ratios[last], ratios[last + 1]
+    return i0 + (0.5 - r0) / (r1 - r0) * (i1 - i0)
+
+
+def transfer(folder):
+    worst = 0.0
+    for (name, _, _, _), (_, ideal, iout) in zip(TRANSFER_SERIES, transfer_curves(folder)):
+        zone = dead_zone(ideal, iout)
+        series = name[len("transfer_"):-len(".dat")]
+        print(f"dead_zone_{series}_ua = {zone * 1e6:.4f}")
+        worst = max(worst, zone)
+    print(f"dead_zone_ua = {worst * 1e6:.4f}")
 
 
 def hysteresis(forced, values):
@@ -312,12 +407,15 @@ def recovery(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from the waveforms that the testbenches write with wrdata.")
-    parser.add_argument("figure", choices=["chain", "mismatch", "step", "fall", "ripple", "recal", "recovery"])
+    parser.add_argument("figure", choices=["chain", "mismatch", "step", "fall", "ripple", "recal", "recovery", "transfer"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         if args.figure == "recovery":
             recovery(args.dir)
+            return 0
+        if args.figure == "transfer":
+            transfer(args.dir)
             return 0
         table = read_table(os.path.join(args.dir, f"{args.figure}.dat"))
         time = column(table, "time")
@@ -337,6 +435,10 @@ def main(argv=None):
             print(f"cal_time_us = {(t_done - t_pg) * 1e6:.4f}")
             print(f"trim_code = {code_at(table, time[-1])}")
             print(f"grid_error_fs_pct = {grid_error(table, schedule, CHAIN_WINDOW):.4f}")
+            low, (ix, iy) = low_end_error(table, schedule, CHAIN_WINDOW)
+            print(f"low_end_error_fs_pct = {low:.4f}")
+            print(f"low_end_ix_ua = {ix * 1e6:g}")
+            print(f"low_end_iy_ua = {iy * 1e6:g}")
             drift, (ix, iy) = grid_drift(table, schedule)
             print(f"grid_drift_fs_pct = {drift:.4f}")
             print(f"grid_drift_ix_ua = {ix * 1e6:g}")
@@ -360,7 +462,9 @@ def main(argv=None):
                 print(f"cal_time_{name}_us = {(t_done - pg_at) * 1e6:.4f}")
             print(f"code_spread = {max(codes) - min(codes)}")
         elif args.figure in ("step", "fall"):
-            print(f"settle_us = {settle_time(time, column(table, 'iout'), 2e-6, 0.01) * 1e6:.4f}")
+            iout = column(table, "iout")
+            print(f"settle_us = {settle_time(time, iout, STEP_AT, 0.01) * 1e6:.4f}")
+            print(f"wrong_way_pct = {wrong_way(time, iout, STEP_AT):.4f}")
         elif args.figure == "ripple":
             iout = column(table, "iout")
             reading = average(time, iout, 5e-6, 10e-6)

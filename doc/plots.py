@@ -14,7 +14,7 @@ from PIL import Image  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from measure import MeasureError, settle_time  # noqa: E402
+from measure import MeasureError, dead_zone, settle_time, transfer_curves  # noqa: E402
 
 CONFIG = os.path.join(ROOT, "signoff", "putratio.toml")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -24,6 +24,8 @@ NUMERIC = re.compile(r"[-+]?(\d|\.\d|nan|inf)", re.IGNORECASE)
 SUPPLY_BAND_HZ = (1e3, 2e6)
 STEP_AT = 2e-6
 SETTLE_BAND = 0.01
+TRANSFER_RANGE_UA = (0.1, 20)
+TRANSFER_FLOOR_UA = 0.01  # log axes; outputs below it are drawn on it
 SIZE = (6, 4)
 DPI = 100
 
@@ -242,6 +244,38 @@ def ix_step(run, folder, name):
     save(fig, folder, "ix_step.png", name, EXTRACTED)
 
 
+def transfer(run, folder, name):
+    root = os.path.join(run, "spec", "transfer")
+    corners = sorted((entry for entry in os.listdir(root) if os.path.isdir(os.path.join(root, entry))), key=corner_rank) if os.path.isdir(root) else []
+    if not corners:
+        raise PlotError(f"no transfer runs below {root}")
+    low, high = TRANSFER_RANGE_UA
+    fig = figure()
+    axes = fig.subplots(1, len(corners), sharey=True, squeeze=False)[0]
+    for axis, corner in zip(axes, corners):
+        curves = transfer_curves(os.path.join(root, corner))
+        for index, (label, ideal, iout) in enumerate(curves):
+            axis.plot([value * 1e6 for value in ideal], [max(value * 1e6, TRANSFER_FLOOR_UA) for value in iout],
+                      color=f"C{index}", linewidth=1.2, label=label)
+        axis.plot([low, high], [low, high], color="0.4", linestyle=":", linewidth=0.8, label="ideal")
+        zone = max(dead_zone(ideal, iout) for _, ideal, iout in curves) * 1e6
+        if zone > 0:
+            axis.axvline(zone, color="red", linewidth=0.8, label="Iout below half of ideal to the left")
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xlim(low, high)
+        axis.set_ylim(TRANSFER_FLOOR_UA, 2 * high)
+        axis.set_title(f"{corner}\nhalf of ideal at {zone:.2f} uA", fontsize=8)
+        axis.set_xlabel("Ix·Iy/Iw (uA)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("Iout (uA)", fontsize=8)
+    fig.suptitle(f"Iout against its ideal, code 16, outputs under {TRANSFER_FLOOR_UA:g} uA drawn on the axis", fontsize=9)
+    fig.legend(*axes[0].get_legend_handles_labels(), loc="upper center", bbox_to_anchor=(0.5, 0.94), ncol=4, fontsize=6, frameon=False)
+    fig.tight_layout(rect=(0, 0.04, 1, 0.88))
+    save(fig, folder, "transfer.png", name, EXTRACTED)
+
+
 def drawn_core(picture, folder, name):
     if not os.path.isfile(picture):
         raise PlotError(f"no layout picture {picture}; run make layout-picture")
@@ -277,6 +311,7 @@ def main(argv=None):
         error_vs_iw(summary, args.out, args.name)
         supply_rejection(args.run, args.out, args.name)
         ix_step(args.run, args.out, args.name)
+        transfer(args.run, args.out, args.name)
         drawn_core(args.layout, args.out, args.name)
     except (PlotError, MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)

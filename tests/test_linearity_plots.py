@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 import linearity  # noqa: E402
 import plots  # noqa: E402
+from measure import TRANSFER_SERIES, MeasureError  # noqa: E402
 
 SUPPLY_LOG = """
 No. of Data Rows : 3
@@ -81,6 +82,43 @@ def test_step_table_faults_raise(tmp_path, text):
 def test_missing_step_table_raises(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.read_step(str(tmp_path / "step.dat"))
+
+
+# TRANSFER CURVE
+def transfer_run(tmp_path, corners, offset=0.3e-6):
+    """A run folder whose transfer sweeps read their ideal output less a fixed offset."""
+    for corner in corners:
+        folder = tmp_path / "spec" / "transfer" / corner
+        folder.mkdir(parents=True)
+        for name, _, iw, iy in TRANSFER_SERIES:
+            lines = ["v-sweep iout ix iy iw"]
+            for step in range(181):
+                ix = (1.0 + 0.05 * step) * 1e-6
+                y = ix if iy is None else iy
+                lines.append(f"{ix * 1e6:.4e} {max(ix * y / iw - offset, 0.0):.6e} {ix:.6e} {y:.6e} {iw:.6e}")
+            (folder / name).write_text("\n".join(lines) + "\n")
+    return str(tmp_path)
+
+
+def test_transfer_plot_is_drawn_for_every_corner(tmp_path):
+    run = transfer_run(tmp_path / "run", ["ff_hot", "tt", "ss_cold"])
+    out = tmp_path / "plots"
+    out.mkdir()
+    plots.transfer(run, str(out), "run")
+    assert (out / "transfer.png").stat().st_size > 0
+
+
+def test_transfer_plot_without_runs_raises(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.transfer(str(tmp_path), str(tmp_path), "run")
+
+
+def test_transfer_plot_with_a_garbled_sweep_raises(tmp_path):
+    run = transfer_run(tmp_path / "run", ["tt"])
+    path = tmp_path / "run" / "spec" / "transfer" / "tt" / TRANSFER_SERIES[1][0]
+    path.write_text(path.read_text().replace("e-06", "e-O6", 1))
+    with pytest.raises(MeasureError):
+        plots.transfer(run, str(tmp_path), "run")
 
 
 # LINEARITY ARITHMETIC

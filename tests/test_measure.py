@@ -106,6 +106,57 @@ def test_grid_drift_refuses_a_dwell_shorter_than_its_span(tmp_path):
         measure.grid_drift(table, schedule)
 
 
+LOW_END = [(1, 1), (1, 2), (1, 5), (2, 1), (2, 2), (5, 1)]
+
+
+def grid_index(ix, iy):
+    return [(round(a * 1e6), round(b * 1e6)) for a, b, _, _ in measure.chain_schedule()].index((ix, iy))
+
+
+def test_low_end_takes_the_points_of_1_ua_or_less():
+    schedule = measure.chain_schedule()
+    low = [(round(ix * 1e6), round(iy * 1e6)) for ix, iy, _, _ in schedule if ix * iy / 5e-6 <= 1e-6 * (1 + 1e-9)]
+    assert sorted(low) == LOW_END
+
+
+def test_low_end_error_ignores_the_points_above_1_ua(tmp_path):
+    # (1, 2) reads 0.008 uA for 0.4 uA, 1.96 % of 20 uA; (2, 5) is 3 % off but above the low end
+    table = grid_table(tmp_path, {grid_index(1, 2): -0.392e-6, grid_index(2, 5): 0.6e-6})
+    error, point = measure.low_end_error(table, measure.chain_schedule(), 1e-6)
+    assert error == pytest.approx(1.96, rel=1e-6)
+    assert point == (1e-6, 2e-6)
+    assert measure.grid_error(table, measure.chain_schedule(), 1e-6) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_low_end_error_picks_the_worst_in_either_order(tmp_path):
+    for errors, point in (({grid_index(1, 1): -0.04e-6, grid_index(5, 1): 0.1e-6}, (5e-6, 1e-6)),
+                          ({grid_index(1, 1): -0.1e-6, grid_index(5, 1): 0.04e-6}, (1e-6, 1e-6))):
+        error, where = measure.low_end_error(grid_table(tmp_path, errors), measure.chain_schedule(), 1e-6)
+        assert error == pytest.approx(0.5, rel=1e-6)
+        assert where == point
+
+
+def test_low_end_error_refuses_another_iw(tmp_path):
+    table = grid_table(tmp_path, {})
+    table["iw"] = [value * 2 for value in table["iw"]]
+    with pytest.raises(measure.MeasureError):
+        measure.low_end_error(table, measure.chain_schedule(), 1e-6)
+
+
+def test_low_end_error_refuses_a_grid_without_a_low_end(tmp_path):
+    table = grid_table(tmp_path, {})
+    upper = [point for point in measure.chain_schedule() if point[0] * point[1] / 5e-6 > 1e-6]
+    with pytest.raises(measure.MeasureError):
+        measure.low_end_error(table, upper, 1e-6)
+
+
+def test_low_end_error_fails_without_its_currents(tmp_path):
+    table = grid_table(tmp_path, {})
+    del table["iout"]
+    with pytest.raises(measure.MeasureError):
+        measure.low_end_error(table, measure.chain_schedule(), 1e-6)
+
+
 def test_schedule_follows_the_grid_with_the_longer_dwells():
     schedule = measure.chain_schedule()
     assert [(ix, iy) for ix, iy, _, _ in schedule] == [(ix, iy) for ix in measure.GRID for iy in measure.GRID]
@@ -313,8 +364,186 @@ def test_fall_reads_the_settling_of_a_falling_step(tmp_path, capsys):
     write(tmp_path / "fall.dat", ["time", "iout"], rows)
     assert measure.main(["fall", "--dir", str(tmp_path)]) == 0
     # 1 % of 1 uA is reached when 9 exp(-t/tau) = 0.01, t = tau ln 900
-    value = float(capsys.readouterr().out.split(" = ")[1])
-    assert value == pytest.approx(tau * math.log(900) * 1e6, abs=2e-3)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["settle_us"]) == pytest.approx(tau * math.log(900) * 1e6, abs=2e-3)
+    assert float(lines["wrong_way_pct"]) == 0.0
+
+
+def step_response(start, final, dip, tau=0.2e-6):
+    """A step at STEP_AT that first swings by dip (a fraction of start) against its final move for tau, then settles."""
+    time = [i * 1e-9 for i in range(6001)]
+    direction = 1.0 if final > start else -1.0
+    values = []
+    for t in time:
+        x = (t - measure.STEP_AT) / tau
+        if x <= 0:
+            values.append(start)
+        elif x < 1:
+            values.append(start - direction * dip * start * math.sin(math.pi * x))
+        else:
+            values.append(final + (start - final) * math.exp(-(x - 1)))
+    return time, values
+
+
+def test_wrong_way_of_a_rising_and_a_falling_step():
+    time, values = step_response(1e-6, 10e-6, 0.0)
+    assert measure.wrong_way(time, values, measure.STEP_AT) == 0.0
+    time, values = step_response(1e-6, 10e-6, 0.2)
+    assert measure.wrong_way(time, values, measure.STEP_AT) == pytest.approx(20.0)
+    time, values = step_response(10e-6, 1e-6, 0.12)
+    assert measure.wrong_way(time, values, measure.STEP_AT) == pytest.approx(12.0)
+
+
+def test_wrong_way_reads_a_pure_excursion_exactly():
+    time = [i * 1e-8 for i in range(600)]
+    for start, final, peak in ((2.0, 8.0, 1.6), (8.0, 2.0, 9.0)):
+        values = [start if t <= measure.STEP_AT else final for t in time]
+        values[250] = peak
+        # 0.4 below 2 is 20 %, 1 above 8 is 12.5 %
+        assert measure.wrong_way(time, values, measure.STEP_AT) == pytest.approx(abs(peak - start) / start * 100)
+
+
+def test_wrong_way_ignores_an_overshoot_in_the_final_direction():
+    time = [i * 1e-8 for i in range(600)]
+    values = [2.0 if t <= measure.STEP_AT else 8.0 for t in time]
+    values[250] = 9.5
+    values[260] = 1.9
+    assert measure.wrong_way(time, values, measure.STEP_AT) == pytest.approx(5.0)
+
+
+def test_wrong_way_picks_the_larger_excursion_in_either_order():
+    time = [i * 1e-8 for i in range(600)]
+    for first, second in ((1.8, 1.5), (1.5, 1.8)):
+        values = [2.0 if t <= measure.STEP_AT else 8.0 for t in time]
+        values[210], values[230] = first, second
+        assert measure.wrong_way(time, values, measure.STEP_AT) == pytest.approx(25.0)
+
+
+def test_wrong_way_refuses_a_step_that_does_not_move_or_has_no_level_before_it():
+    time = [i * 1e-8 for i in range(600)]
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way(time, [2.0] * 600, measure.STEP_AT)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way(time, [0.0 if t <= measure.STEP_AT else 8.0 for t in time], measure.STEP_AT)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way(time[250:], [8.0] * 350, measure.STEP_AT)
+
+
+def test_step_prints_the_wrong_way_excursion(tmp_path, capsys):
+    time = [i * 1e-8 for i in range(600)]
+    values = [1e-6 if t <= measure.STEP_AT else 10e-6 for t in time]
+    values[205] = 0.8e-6
+    write(tmp_path / "step.dat", ["time", "iout"], list(zip(time, values)))
+    assert measure.main(["step", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["wrong_way_pct"]) == pytest.approx(20.0)
+    assert float(lines["settle_us"]) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_step_fails_on_a_garbled_waveform(tmp_path, capsys):
+    (tmp_path / "fall.dat").write_text("time iout\n0 1e-5\n1e-6 1e-5\n2e-6 x\n3e-6 1e-6\n")
+    assert measure.main(["fall", "--dir", str(tmp_path)]) == 1
+    assert "fall.dat:4" in capsys.readouterr().err
+
+
+# TRANSFER CURVE
+def transfer_files(folder, output, series=None):
+    """The three sweeps of the transfer testbench, Iout from a function of the ideal output."""
+    for name, _, iw, iy in series or measure.TRANSFER_SERIES:
+        rows = []
+        for step in range(181):
+            level = 1.0 + 0.05 * step
+            ix = level * 1e-6
+            y = ix if iy is None else iy
+            rows.append([level, output(ix * y / iw), ix, y, iw])
+        write(folder / name, ["v-sweep", "iout", "ix", "iy", "iw"], rows)
+
+
+def test_dead_zone_of_an_offset_output():
+    # Iout = ideal - 0.3 uA reaches half the ideal at 0.6 uA
+    ideal = [0.1e-6 * step for step in range(1, 21)]
+    iout = [max(value - 0.3e-6, 0.0) for value in ideal]
+    assert measure.dead_zone(ideal, iout) == pytest.approx(0.6e-6)
+    assert measure.dead_zone(list(reversed(ideal)), list(reversed(iout))) == pytest.approx(0.6e-6)
+
+
+def test_dead_zone_interpolates_between_points():
+    # ratios 0.4 at 1 uA and 0.6 at 2 uA reach 0.5 half way
+    assert measure.dead_zone([1e-6, 2e-6, 3e-6], [0.4e-6, 1.2e-6, 3e-6]) == pytest.approx(1.5e-6)
+
+
+def test_dead_zone_is_zero_when_the_output_follows():
+    ideal = [0.1e-6 * step for step in range(1, 21)]
+    assert measure.dead_zone(ideal, [0.9 * value for value in ideal]) == 0.0
+
+
+def test_dead_zone_takes_the_largest_ideal_below_half():
+    # a dip below half at 1.5 uA lies above the cut-off at 0.3 uA
+    ideal = [0.1e-6 * step for step in range(1, 21)]
+    iout = [0.0 if value < 0.35e-6 else value for value in ideal]
+    assert measure.dead_zone(ideal, iout) == pytest.approx(0.3e-6 + 0.1e-6 * 0.5 / 1.0)
+    iout[14] = 0.2 * ideal[14]
+    assert measure.dead_zone(ideal, iout) > 1.5e-6
+
+
+def test_dead_zone_refuses_a_short_or_broken_curve():
+    for ideal, iout in (([1e-6], [1e-6]), ([1e-6, 2e-6], [1e-6]), ([0.0, 1e-6], [0.0, 1e-6])):
+        with pytest.raises(measure.MeasureError):
+            measure.dead_zone(ideal, iout)
+
+
+def test_transfer_reports_the_worst_series_in_either_order(tmp_path, capsys):
+    # a fixed 0.3 uA offset gives 0.6 uA in every series
+    transfer_files(tmp_path, lambda ideal: max(ideal - 0.3e-6, 0.0))
+    assert measure.main(["transfer", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["dead_zone_ua"]) == pytest.approx(0.6, abs=2e-3)
+    for first, second in ((0.2e-6, 0.4e-6), (0.4e-6, 0.2e-6)):
+        transfer_files(tmp_path, lambda ideal: max(ideal - first, 0.0), measure.TRANSFER_SERIES[:1])
+        transfer_files(tmp_path, lambda ideal: max(ideal - second, 0.0), measure.TRANSFER_SERIES[1:])
+        assert measure.main(["transfer", "--dir", str(tmp_path)]) == 0
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(lines["dead_zone_ua"]) == pytest.approx(0.8, abs=2e-3)
+        assert float(lines["dead_zone_iw10_ua"]) == pytest.approx(2e6 * first, abs=2e-3)
+
+
+def test_transfer_curve_spans_0p1_to_20_ua(tmp_path):
+    transfer_files(tmp_path, lambda ideal: ideal)
+    ideals = [value for _, ideal, _ in measure.transfer_curves(str(tmp_path)) for value in ideal]
+    assert min(ideals) == pytest.approx(0.1e-6)
+    assert max(ideals) == pytest.approx(20e-6)
+
+
+def test_transfer_fails_without_a_sweep(tmp_path, capsys):
+    transfer_files(tmp_path, lambda ideal: ideal)
+    os.remove(tmp_path / "transfer_ix.dat")
+    assert measure.main(["transfer", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_transfer_fails_on_a_sweep_cut_short_or_fed_wrongly(tmp_path):
+    transfer_files(tmp_path, lambda ideal: ideal)
+    path = tmp_path / "transfer_iw5.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_curves(str(tmp_path))
+    transfer_files(tmp_path, lambda ideal: ideal)
+    series = [(name, label, 2 * iw, iy) for name, label, iw, iy in measure.TRANSFER_SERIES]
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_curve(str(tmp_path / series[0][0]), series[0][2], series[0][3])
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_curve(str(tmp_path / "transfer_ix.dat"), 10e-6, None)
+
+
+def test_transfer_fails_on_a_garbled_line(tmp_path, capsys):
+    transfer_files(tmp_path, lambda ideal: ideal)
+    path = tmp_path / "transfer_iw10.dat"
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e-", "q-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["transfer", "--dir", str(tmp_path)]) == 1
+    assert "transfer_iw10.dat:8" in capsys.readouterr().err
 
 
 def test_peak_to_peak_of_a_sine():
