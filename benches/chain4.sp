@@ -1,4 +1,5 @@
 chain4: putratio4 with the four-channel logic, power-up, parallel calibration, 16-point grid on every channel
+.include cells/putratio.spice
 .include cells/putratio4.spice
 .include cells/cal_sar4.spice
 

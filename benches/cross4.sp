@@ -1,4 +1,5 @@
 cross4: channel 0's Ix stepped from 1 to 10 uA at 4 us, the other channels' outputs watched
+.include cells/putratio.spice
 .include cells/putratio4.spice
 
 * SUPPLY AND RAILS

@@ -1,4 +1,5 @@
 idd4: supply current of putratio4 at Ix = Iy = Iw = 5 uA on every channel, input currents excluded
+.include cells/putratio.spice
 .include cells/putratio4.spice
 
 * SUPPLY AND RAILS

@@ -1,4 +1,5 @@
 mismatch4: error of every channel at (10, 2, 5) after the parallel calibration
+.include cells/putratio.spice
 .include cells/putratio4.spice
 .include cells/cal_sar4.spice
 
