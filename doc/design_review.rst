@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. The headroom revision answered both groups (the note Headroom revision: cascodes under the floating nodes).
+The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. The headroom revision answered both groups (the note Headroom revision: cascodes under the floating nodes). The review of the headroom landing gave D1 to D3, the review of the planned low-end revision Y1 to Y5, and the review of the four-channel plan X1 to X5, of which X2 and X5 belong to power-down and channel enable, which are not built yet.
 
 A failing case keeps the figures that showed it. The other columns name the row, testbench or test that covers the case instead of repeating its figure, and the figures are in the README's results table, from the whole sign-off run named there. Status is as of that run.
 
@@ -229,3 +229,58 @@ A failing case keeps the figures that showed it. The other columns name the row,
      - minor
      - The recovery testbench runs at (2, 10, 5) and (10, 10, 5), where the output is well above the simulator's tolerance. Met
      - ``recovery_hysteresis``, ``recovery_time``
+   * - D1
+     - The output is cut off below about 0.5 uA. After calibration at tt, (1, 1, 5) reads 0.018 uA for an ideal 0.200, (1, 2, 5) 0.008 for 0.400, (2, 1, 5) 0.042 for 0.400 and (2, 2, 5) 0.552 for 0.800, and the grid's worst error, −1.96 % FS, is at (1, 2, 5)
+     - serious
+     - No fix adopted. The squarer/divider's standing currents hold its top end and cut off its bottom (Y1). The datasheet states the dead zone and shows the transfer curve on log axes from 0.1 to 20 uA at every corner. Open
+     - ``chain`` (stretch rows ``low_end_error`` and ``static_error_stretch``), ``transfer`` (stretch row ``transfer_dead_zone``)
+   * - D2
+     - The falling step's tail is the same low current. At ss_cold, Ix from 10 to 1 uA at Iy = Iw = 5 uA settles to 1 % in 2.42 us against 1.5
+     - serious
+     - Open after five recorded attempts (the note Headroom revision: cascodes under the floating nodes, section Falling step), and listed in ``signoff/pending``
+     - ``fall`` (``fall_settle``)
+   * - D3
+     - Both steps start the wrong way. At ss_cold the rising step first lowers the output by about a fifth and the falling step first raises it, because the Iz generator subtracts (Ix + Iy)/4 at once while the loop's sum node lags
+     - minor
+     - None needed for the settling rows. The largest wrong-way excursion of each step, in % of the reading before it, is printed and stated in the datasheet
+     - ``step`` and ``fall`` (stretch rows ``step_wrong_way``, ``fall_wrong_way``)
+   * - Y1
+     - A class-A shift with exact algebra fails the static row. At k = 0.25, (10, 10, 5) reads +9.9 to +12.7 % FS, because the inexact algebra of the standing currents was cancelling the device law's departure
+     - serious
+     - The shift is not built. The standing currents stay, and the low end stays stated as a dead zone (D1)
+     - ``static_error``, stretch row ``low_end_error``
+   * - Y2
+     - The shift would widen the trim step by (1 + k)², so the Iw/190 rounding offset would no longer be half a step
+     - serious
+     - Not built (Y1). The trim law and the rounding offset are unchanged
+     - ``mismatch_after_trim``, ``trim_steps``
+   * - Y3
+     - The shift would amplify the supply floor by 1.3 to 1.9, taking the worst \|ΔIout/ΔVDD\| to at least 1.70 uA/V at tt
+     - serious
+     - Not built (Y1)
+     - ``supply_rejection``, ``supply_ripple``
+   * - Y4
+     - The GG stack at ff_hot has 3.7 mV left, and Iw = 10 uA, which the headroom testbench never visited, could take more
+     - serious
+     - The shift is not built, and the headroom testbench now runs (1, 10), (10, 1) and (10, 10) uA at Iw = 5 and 10 uA. The GG stack's margin is the same at both Iw, and ``stack_headroom`` is met at every corner
+     - ``headroom`` (``loop_headroom``, ``stack_headroom``)
+   * - Y5
+     - A subtraction at IOUT would leave the comparator 1.3 to 2.6 times the reference, so every search would end at code 0
+     - serious
+     - Not built (Y1). The output is not corrected after the steering switches
+     - ``chain`` (the calibrated code), ``recal``
+   * - X1
+     - The reference splitter's folds leave no room for the copies. At ss_cold, 1.66 V and Iw = 10 uA a PMOS fold diode at W/L = 1 needs about 1.61 V
+     - serious
+     - ``ref_split`` runs its Iw fold and copies at W/L = 6.4 (four 32/20 um units each, VSG 1.30 V at ss_cold) with 32/0.5 um cascodes whose gates are at VSS, and the copies match from area (the note Reference splitter for four channels). Met
+     - ``putratio4``: ``split`` (``split_headroom``, ``split_bias_headroom``, ``split_copy_spread``), ``split_mismatch`` (``split_copy_mismatch``), ``chain4`` (``static_error_0`` to ``_3``)
+   * - X3
+     - One CAL line cannot calibrate a late-enabled channel without taking the others off line
+     - serious
+     - ``cal_sar`` takes a channel count. Each channel has its own CAL line, code register, comparator input, rail flag and calibrated flag, a search asserts CAL only on channels whose flag is clear, and DONE rises once every channel is calibrated. The enable input itself comes with power-down. Partly built
+     - ``putratio4``: ``logic4`` (``logic_bench``, ``logic_reset``), ``chain4`` (``cal_time``)
+   * - X4
+     - The gain-spread row fails at the single channel's own target. At σ = 0.75 % per channel, σ of the difference is 1.07 % and 3σ is 3.21 %
+     - serious
+     - The row is taken from disjoint pairs (channels 0 and 1, 2 and 3) and judged on the model's 300 draws as 150 pairs, with transistor samples as confirmation. The single channel's σ after trim is 1.43 % in the model at tt, not 0.6 %, so the row is missed (``mismatch_after_trim``, L4, W4). Open
+     - ``putratio4``: ``model`` (``model_gain_spread``), ``mismatch4`` (``gain_spread_01``, ``gain_spread_23``)

@@ -20,7 +20,7 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit f6e56ed), which ended SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those in `signoff/pending`. The datasheet gives every figure with its source, each error before and after trim, the mismatch budget and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes (2026-12-24, on the same commit): zero DRC errors in KLayout and Magic, LVS match, 120,560 um² and 7.7 pF of extracted wiring capacitance.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit bcebdb1), which ended SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those in `signoff/pending`. The datasheet gives every figure with its source, each error before and after trim, the mismatch budget and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes (2026-12-24, on the same commit): zero DRC errors in KLayout and Magic, LVS match, 120,560 um² and 7.7 pF of extracted wiring capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -30,11 +30,14 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24,
 | calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
 | error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −4.07 to +4.86 | | | pending |
 | error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −29.1 to +18.3 | | | |
+| largest error at the grid points of 1 uA ideal output or less (% of 20 uA) | stretch ≤ 0.25 | 1.96 | 1.96 | 1.94 | missed (stretch) |
+| largest ideal output read below half its ideal, the dead zone (uA) | printed | 0.69 | 0.75 | 0.61 | |
 | output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.20 | 1.34 | 1.04 | met |
 | worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.30 | 1.43 | 1.18 | met |
 | \|ΔIout/ΔVDD\| at 1 kHz, core and bias (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | met |
 | Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | met |
 | Ix step 10 to 1 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | pending |
+| wrong-way excursion of the rising / falling step (% of the reading before it) | printed | | 20.1 / 10.6 | | |
 | supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 137 | | | met |
 | geometric-mean phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | met |
 | squarer/divider phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | met |
@@ -50,17 +53,21 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24,
 | model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.07 | 0.01 | met |
 | model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.78 | 1.88 | 1.69 | met |
 | model error at (10, 2, 5) after trim, \|mean\| + 3σ of 300 draws (% of reading) | printed | 4.67 | 8.22 | 5.68 | |
-| supply margin below VDD − 50 mV before the output's supply sensitivity doubles (mV) | ≥ 50 | 290 | 135 | 300 | met |
-| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 65 | 44 | met |
+| supply margin below VDD − 50 mV before the output's supply sensitivity doubles, Iw = 5 and 10 uA (mV) | ≥ 50 | 290 | 135 | 300 | met |
+| smallest VDS − VDSAT in the stacks under GG, SG and SD3, Iw = 5 and 10 uA (mV) | ≥ 40 | 59 | 65 | 44 | met |
 | comparator decisions at ±¼ LSB | 2 of 2 | 2 | 2 | 2 | met |
 | trim code spread over three calibrations | 0 | 0 | 0 | 0 | met |
 | logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
-| logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | met |
+| logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.57 / 0.12 | | | met |
 | core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.51 | 9.06 | 4.71 | met |
 
 After trim the 30 samples give a mean of +0.40 % and σ 1.49 % of reading, with codes from 4 to 31 and one sample railed at code 31; the model's 300 draws give σ 1.43, 1.71 and 1.19 % at tt, ss_cold and ff_hot. `make budget` prints the model's mismatch shares by device group before and after trim at each corner (the datasheet's section Mismatch budget), and the note Mismatch sizing of the headroom core records how the groups were sized and why the row is still missed.
 
-The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
+The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, low-end error, wrong-way excursion, dead zone, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
+
+## Four channels
+
+`putratio4` puts four unchanged channels on one shared Iw and IBIAS through the reference splitter `ref_split`, with the calibration logic built for four channels, so the four searches run in parallel. Its own configuration, `signoff/putratio4.toml`, holds project rows only: the grid error of each channel after the parallel calibration, the calibration time, crosstalk between channels, the gain spread between channels, the supply current, the splitter's headroom and matching, and the four-channel logic and flow. The datasheet's section Four channels gives its pins and figures. Power-down and channel enable are not built yet.
 
 ## Commands
 
@@ -72,11 +79,11 @@ The project's tests (the measurement scripts, the gm/ID table arithmetic, the DA
 
     make test
 
-`make signoff` runs the whole sign-off, `make gmid` rewrites the gm/ID tables. `make supply-split` prints the supply rejection of each top-level block rippled alone at tt, ss_cold and ff_hot (`SPLIT_CORNERS` picks others). It is a design aid and no part of the sign-off.
+`make typical4` runs the four-channel chain with its logic at tt and prints its table. `make signoff` runs the whole sign-off of both versions, `make gmid` rewrites the gm/ID tables. `make supply-split` prints the supply rejection of each top-level block rippled alone at tt, ss_cold and ff_hot (`SPLIT_CORNERS` picks others). It is a design aid and no part of the sign-off.
 
 `make layout` draws the core from `cells/core.spice` into `build/layout/core.gds`, and `make all` includes it. `signoff run signoff/core.toml` checks its DRC, LVS and extraction and runs its own DC testbench, and `make layout-picture` redraws `doc/core_layout.png`. The layout needs Magic and the klayout Python module.
 
-`make budget` prints the model's first-order mismatch shares by device group, before and after trim, at each corner of the whole run in `build/signoff/putratio`. `make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. Neither is part of CI.
+`make budget` prints the model's first-order mismatch shares by device group, before and after trim, at each corner of the whole run in `build/signoff/putratio`. `make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. None of these is part of CI.
 
 `make crossings` runs each block's shortest testbench and the loop testbenches at the four crossing corners of `tools/crossings.toml`, outside CI, and collects signoff's own lines in `build/crossings/summary.txt`.
 

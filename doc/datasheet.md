@@ -2,7 +2,7 @@
 
 putratio is a current-mode multiplier/divider for SKY130 that gives Iout = Ix·Iy/Iw and trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the 1.8 V rail that it shares with digital logic. A geometric-mean translinear loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and a squarer/divider loop returns (α·Iz)²/Iw through a 1:2 output mirror. At power-good the calibration logic (`cal_sar`) feeds X and Y with copies of Iw, steers the output onto a current comparator against a copy of Iw plus about Iw/190, and searches the code by successive approximation. The extra Iw/190 is half a trim step of the reading, so the search rounds.
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit f6e56ed (SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those that stand in `signoff/pending`), unless a row names another run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
+Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit bcebdb1 (SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those that stand in `signoff/pending`), unless a row names another run. The cells are those of commit f6e56ed, whose whole run gave the same figure on every row the two runs share; the notes on the mismatch sizing and the model name that run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
 
 ## Pins
 
@@ -43,6 +43,8 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | grid error after calibration, Ix, Iy in {1, 2, 5, 10} uA, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.96 | 1.96 | 1.94 | extracted, with logic |
 | grid error after calibration, the same grid from operating points (% of 20 uA) | | 1.83 | 1.95 | 1.69 | extracted |
 | grid error before calibration, code 16 (% of 20 uA) | | 1.83 | 2.71 | 3.20 | extracted |
+| largest error at the grid points of 1 uA ideal output or less (% of 20 uA) | stretch ≤ 0.25 | 1.96 | 1.96 | 1.94 | extracted, with logic |
+| dead zone: largest ideal output read below half its ideal, code 16 (uA) | printed | 0.69 | 0.75 | 0.61 | extracted |
 | calibrated trim code | | 16 | 17 | 14 | extracted, with logic |
 | trim code spread over three calibrations (from (10, 10, 5), from (1, 1, 5), IW 2 us after PG) | 0 | 0 | 0 | 0 | extracted, with logic |
 | largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.037 | extracted, with logic |
@@ -54,6 +56,7 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | \|ΔIout/ΔVDD\| at 1 kHz (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | extracted |
 | Ix step 1 to 10 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | extracted |
 | Ix step 10 to 1 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | extracted |
+| largest wrong-way excursion after the rising / falling step (% of the reading before it) | printed | | 20.1 / 10.6 | | extracted |
 | supply current at (5, 5, 5), inputs excluded (uA) | ≤ 250 at tt | 137 | | | extracted |
 | geometric-mean loop phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | extracted |
 | squarer/divider loop phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | extracted |
@@ -64,13 +67,13 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | trim range, code 0 / code 31 (% of Iz) | ≥ 5 each | −8.33 / +7.81 | −8.33 / +7.81 | −8.33 / +7.81 | schematic |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | schematic |
 | output noise at (10, 2, 5), 10 Hz to 1 MHz, `.noise` estimate (nA rms) | printed | 13.3 | 13.6 | 13.1 | extracted |
-| supply margin below VDD − 50 mV before the supply sensitivity doubles (mV) | ≥ 50 | 290 | 135 | 300 | extracted |
-| smallest VDS − VDSAT in the stacks under GG, SG and SD3 (mV) | ≥ 40 | 59 | 65 | 44 | extracted |
+| supply margin below VDD − 50 mV before the supply sensitivity doubles, Iw = 5 and 10 uA (mV) | ≥ 50 | 290 | 135 | 300 | extracted |
+| smallest VDS − VDSAT in the stacks under GG, SG and SD3, Iw = 5 and 10 uA (mV) | ≥ 40 | 59 | 65 | 44 | extracted |
 | comparator decisions at ±¼ LSB of Iw | 2 of 2 | 2 | 2 | 2 | schematic |
 | model against transistors on grid error (% of 20 uA) | ≤ 0.5 | 0.05 | 0.07 | 0.01 | model and extracted |
 | model grid error after its own calibration (% of 20 uA) | ≤ 2.5 | 1.78 | 1.88 | 1.69 | model |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
-| logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.52 / 0.11 | | | flow |
+| logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.57 / 0.12 | | | flow |
 
 Two rows are missed and stand open in `signoff/pending`: the mismatch spread after trim and the falling step. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
 
@@ -85,6 +88,19 @@ The grid error is the worst of the 16 grid points in % of the 20 uA full scale. 
 | ff_hot | 3.20 | 1.69 | 7.7 at (1, 10) | (10, 5), −1.69 % FS |
 
 These are the operating-point reference of the model testbench, at Iw = 5 uA and the calibrated code, on the extracted core. In % of reading the error is large at small outputs. An output below about 0.3 to 0.5 uA is cut off to zero, because the squarer/divider's output diode stops conducting once the loop asks for less current than its standing sink takes (for example (1, 1, 5), whose ideal output is 0.2 uA, reads −1.0 % FS, that is −100 % of reading, at every corner). Above 2 uA of output the largest error is at (1, 10), where the geometric-mean loop's standing current lifts Iz at unequal inputs.
+
+### Low end
+
+Below about 0.6 uA of output the output is cut off. Each squarer/divider loop device carries a standing current of about 1 uA, which holds the loop's top end within the static error, and the sink under the output diode takes it back out, so the output diode stops conducting once the loop asks for less than that. The grid points whose ideal output is 1 uA or less read, after calibration at tt:
+
+| Point (Ix, Iy, Iw) uA | (1, 1, 5) | (1, 2, 5) | (2, 1, 5) | (2, 2, 5) | (1, 5, 5) | (5, 1, 5) |
+|---|---|---|---|---|---|---|
+| ideal (uA) | 0.200 | 0.400 | 0.400 | 0.800 | 1.000 | 1.000 |
+| output (uA) | 0.018 | 0.009 | 0.046 | 0.560 | 0.985 | 0.977 |
+
+The largest of these errors is 1.96, 1.96 and 1.94 % FS at tt, ss_cold and ff_hot, against the stretch row's 0.25 % FS (half a step of an 8-bit conversion of full scale), and it is also the grid's worst error. Inside the dead zone the output is not monotonic: at Ix = 1 uA, raising Iy from 1 to 2 uA lowers it. A converter that reads this output must treat readings below about 0.7 uA as zero. The transfer testbench sweeps Ix = Iy from 1 to 10 uA at Iw = 10 and 5 uA, and Ix alone at Iy = 1 uA, Iw = 10 uA, at code 16, and the largest ideal output that reads below half its ideal is 0.69, 0.75 and 0.61 uA at tt, ss_cold and ff_hot.
+
+![Output against its ideal, log axes](plots/transfer.png)
 
 The model extends the grid to the whole specified range of Iw. Over Ix and Iy from 1 to 10 uA (12 values each) and Iw from 5 to 10 uA, with the model's own calibration at each Iw (`make linearity`, the model testbench at each corner on the same commit, f6e56ed, after the whole run):
 
@@ -167,6 +183,8 @@ The root sum of squares is the first-order estimate; the draws above also hold t
 | output ripple, 50 mV at 1 MHz (% p-p of 10 uA) | 1.20 | 1.34 | 1.04 |
 | \|ΔIout/ΔVDD\| at 1 kHz / worst to 2 MHz (uA/V) | 0.74 / 1.30 | 0.82 / 1.43 | 0.67 / 1.18 |
 
+Both steps start the wrong way, because the Iz generator subtracts (Ix + Iy)/4 at once while the loop's sum node lags. At ss_cold the rising step first lowers the output by 20.1 % of its reading before the step, about 0.33 us after it, and the falling step first raises it by 10.6 %, about 0.15 us after it. A converter's sampling instant must be placed after the settling time, which covers both.
+
 The supply sensitivity rises by about 5 dB from its 1 kHz floor to its worst point near 650 kHz, at every corner.
 
 ![Supply rejection against frequency](plots/supply_rejection.png)
@@ -184,6 +202,43 @@ The output noise at (10, 2, 5) and code 16, integrated from 10 Hz to 1 MHz, is a
 | model, thermal part / flicker part | 11.6 / 7.1 | 11.5 / 7.6 | 11.6 / 6.5 |
 
 The largest model sources at tt are the squarer/divider's output diode units (4.5 nA), the Iz output copy (3.8 nA), the half-scale W copy (3.4 nA) and the AZ units (2.8 nA each).
+
+## Four channels (putratio4)
+
+`putratio4` normalises four column currents against one shared Iw. Each channel is the single channel `putratio` as it stands, with its own bias, input steering, core, trim DAC, output mirror and comparator, so the single channel's figures carry over. The reference splitter `ref_split` takes IW and IBIAS into one cascoded NMOS diode each, folds them through a cascoded PMOS diode, and sources four cascoded PMOS copies of each into the channels' IW and IBIAS pins. Nothing trims the Iw copies, so they match from area (four 32/20 um pfet_01v8 units a copy, W/L = 6.4 so that the fold's VSG stays at 1.30 V at 10 uA and ss_cold). The splitter's cascode bias is made from IBIAS, so the Iw copies need IBIAS present. The calibration logic is `cal_sar` with four channels: one sequencer and bit counter, shared HOLD and STROBE, and per channel a CAL line, a comparator input, a code register, a RAIL flag and a calibrated flag, so the four searches run in parallel. Power-down and channel enable are not built yet.
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD, VSS | supply | as the single channel |
+| IW | current in | shared Iw, 5 to 10 uA into the pin |
+| IBIAS | current in | shared 5 uA bias reference into the pin |
+| IXk, IYk, IOUTk (k = 0 to 3) | current in, in, out | channel k's inputs and output, as the single channel's |
+| CALk, Tk (five bits, T4_k the MSB) | logic in | channel k's calibration line and trim code |
+| HOLD, STROBE | logic in | shared by the four comparators |
+| CMPk | logic out | channel k's comparator |
+| IWOK | logic out | channel 0's Iw presence, which stands for all four |
+
+The four-channel logic `cal_sar` with `CHANNELS = 4` takes CLK, PG, CMP[3:0] and IWOK, and drives CAL[3:0], HOLD, STROBE, TRIM[19:0] (channel k in bits 5k + 4 to 5k), DONE and RAIL[3:0].
+
+Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands for the pad, bond wire and grid that the channels share, and every testbench in which calibration acts runs the logic through d_cosim. The figures below come from one whole run, `signoff run signoff/putratio4.toml` of 2026-12-24 at commit FOURCOMMIT, unless a row names another run.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+CHAIN4ROWS| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of another channel from 1 us after the step (% of its reading) | ≤ 1 | 0.036 | 0.017 | 0.156 | extracted |
+| gain spread at (10, 2, 5), model, 150 disjoint pairs of its 300 draws: σ / 3σ of the difference (% of reading) | 3σ ≤ 3 | 2.01 / 6.34 | 2.47 / 7.66 | 1.56 / 4.93 | model |
+| gain spread at (10, 2, 5), transistors, 10 samples: mean, σ and 3σ band of the difference, channels 0 and 1 / 2 and 3 (% of reading) | 3σ within ±3 | −0.05, 2.19, −6.63 to +6.53 / +0.83, 2.03, −5.25 to +6.91 | | | extracted, with logic |
+| supply current at (5, 5, 5) on every channel, input and reference currents excluded (uA) | ≤ 600 at tt | 599.1 | | | extracted |
+| splitter headroom at VDD − 50 mV, Iw = 10 uA: smallest VDS − VDSAT of an Iw / IBIAS copy or cascode (mV) | ≥ 0 at ss_cold | 422 / 416 | 303 / 346 | 430 / 370 | extracted |
+| largest less smallest of the four nominal Iw copies (% of Iw) | ≤ 0.1 | < 1e-8 | < 1e-8 | < 1e-8 | extracted |
+| mean Iw copy over IW at Iw = 10 uA | | 0.99985 | 0.99949 | 1.00022 | extracted |
+| σ of an Iw copy's deviation from the mean of the four, 200 samples (% of Iw) | ≤ 0.1 | 0.085 | | | schematic |
+| splitter's own supply current at Iw = 10 uA, beyond the copies it sources (uA) | | 17.6 | 17.6 | 17.6 | extracted |
+| four-channel logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
+| four-channel logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.51 / 0.11 | | | flow |
+
+The supply current meets its limit by 0.9 uA. The copies that the splitter sources into the channels' IW and IBIAS pins now come from VDD (40 uA at (5, 5, 5)), and the splitter's own legs draw 12.6 uA at Iw = 5 uA. Measured alone, a channel (137.3 uA) four times over and the splitter add to about 602 uA, and the whole draws 599.1 uA in its testbench.
+
+The gain spread between channels is missed and stands in `signoff/pending`. The difference of two channels' errors has σ close to √2 times one channel's after-trim σ (1.43 % at tt in the model), so the row follows the single channel's mismatch after trim (section Mismatch budget). The 10 transistor samples agree with the model: their codes run from 2 to 30 on the four channels, none at a rail. The splitter's Iw copies add 0.085 % per channel, which the model's draws do not hold. The splitter's common gain, the mean Iw copy against IW, has σ 0.30 % in the same 200 samples, and it moves all four channels together.
 
 ## Layout
 
