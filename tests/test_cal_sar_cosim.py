@@ -1,9 +1,11 @@
-import re
-import shutil
-import subprocess
+import os
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+import cosim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cal_sar_cosim.sp"
@@ -12,64 +14,16 @@ LOGIC = ROOT / "build" / "cal_sar.vvp"
 RUNS = ROOT / "build" / "tests" / "cal_sar_cosim"
 
 FIGURES = ("final_code", "final_rail", "final_cal", "done_delay_us", "done_after_iw_us")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-TROUBLE = re.compile(r"(?im)^.*(error|unable to open|mismatched xspice|failed).*$")
 VDD = 1.8
 PERIOD_US = 0.1
 
 
-# PARSING
 def read_figures(text):
-    """The last value printed under each name, or an error when one is missing, garbled or the run complained."""
-    if trouble := TROUBLE.search(text):
-        raise ValueError(f"ngspice complained: {trouble[0].strip()}")
-    figures = {}
-    for name in FIGURES:
-        printed = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if not printed:
-            raise ValueError(f"{name} was not printed")
-        if not re.fullmatch(NUMBER, printed[-1]):
-            raise ValueError(f"{name} = {printed[-1]} is not a number")
-        figures[name] = float(printed[-1])
-    return figures
-
-
-# RUNNING
-def with_root(text):
-    # signoff puts the project root in place of $ROOT. ngspice lowers the case of sim_args,
-    # so the plain run names the logic relative to the project root, where ngspice starts.
-    return text.replace("$ROOT", ".")
-
-
-def set_parameter(deck, name, value):
-    deck, count = re.subn(rf"(?m)^\.param {name} = \S+$", f".param {name} = {value}", deck)
-    assert count == 1, f"the deck has no single .param {name}"
-    return deck
+    return cosim.read_figures(text, FIGURES)
 
 
 def simulate(name, target, iw_time="200n"):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    if not LOGIC.is_file():
-        pytest.fail(f"{LOGIC.relative_to(ROOT)} is missing: run make rtl")
-
-    folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
-    wrapper = folder / "cal_sar.spice"
-    wrapper.write_text(with_root(WRAPPER.read_text()))
-
-    deck = DECK.read_text()
-    deck, count = re.subn(r"(?m)^\.include cells/cal_sar\.spice$", f".include {wrapper.relative_to(ROOT)}", deck)
-    assert count == 1, "the deck does not include the wrapper"
-    deck = set_parameter(deck, "target", target)
-    deck = set_parameter(deck, "iw_time", iw_time)
-    run = folder / "run.sp"
-    run.write_text(with_root(deck))
-
-    done = subprocess.run(["ngspice", "-b", str(run.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, f"ngspice exited with {done.returncode}"
-    return read_figures(done.stdout + done.stderr)
+    return cosim.simulate(DECK, WRAPPER, LOGIC, RUNS / name, {"target": target, "iw_time": iw_time}, FIGURES)
 
 
 # CO-SIMULATION

@@ -220,7 +220,7 @@ The largest model sources at tt are the squarer/divider's output diode units (4.
 
 The four-channel logic `cal_sar` with `CHANNELS = 4` takes CLK, PG, CMP[3:0] and IWOK, and drives CAL[3:0], HOLD, STROBE, TRIM[19:0] (channel k in bits 5k + 4 to 5k), DONE and RAIL[3:0].
 
-Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands for the pad, bond wire and grid that the channels share, and every testbench in which calibration acts runs the logic through d_cosim. The figures below come from one whole run, `signoff run signoff/putratio4.toml` of 2026-12-24 at commit FOURCOMMIT, unless a row names another run.
+Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands for the pad, bond wire and grid that the channels share, and every testbench in which calibration acts runs the logic through d_cosim. The figures below come from one whole run, `signoff run signoff/putratio4.toml` of 2026-12-24 at commit bcebdb1, except the grid error and calibration time. That run ended SIGNOFF FAIL because the chain testbench ran past signoff's default 30 minutes at every corner, and it has since been allowed 90. The grid error and calibration time come from `signoff sim signoff/putratio4.toml chain4 --corner C` at each corner on commit cb702f3, whose cells and testbenches are those of bcebdb1.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
