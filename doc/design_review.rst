@@ -272,12 +272,12 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - X1
      - The reference splitter's folds leave no room for the copies. At ss_cold, 1.66 V and Iw = 10 uA a PMOS fold diode at W/L = 1 needs about 1.61 V
      - serious
-     - ``ref_split`` runs its Iw fold and copies at W/L = 6.4 (four 32/20 um units each, VSG 1.30 V at ss_cold) with 32/0.5 um cascodes whose gates are at VSS, and the copies match from area (the note Reference splitter for four channels). Met
+     - ``ref_split`` runs its Iw fold and copies at W/L = 6.4 (four 32/20 um units each, VSG 1.30 V at ss_cold) with 32/0.5 um cascodes whose gates are at VSS, and the copies match from area (the note Reference splitter for four channels). The headroom is met. The copies' gate area makes the splitter slow to start, so the four-channel calibration time and its grid error at ss_cold and ff_hot are missed (the note Four-channel chain: slow start of the splitter). Open
      - ``putratio4``: ``split`` (``split_headroom``, ``split_bias_headroom``, ``split_copy_spread``), ``split_mismatch`` (``split_copy_mismatch``), ``chain4`` (``static_error_0`` to ``_3``)
    * - X3
      - One CAL line cannot calibrate a late-enabled channel without taking the others off line
      - serious
-     - ``cal_sar`` takes a channel count. Each channel has its own CAL line, code register, comparator input, rail flag and calibrated flag, a search asserts CAL only on channels whose flag is clear, and DONE rises once every channel is calibrated. The enable input itself comes with power-down. Partly built
+     - ``cal_sar`` takes a channel count. Each channel has its own CAL line, code register, comparator input, rail flag and calibrated flag, a search asserts CAL only on channels whose flag is clear, and DONE rises once every channel is calibrated. The four searches run in parallel on the transistors and end on each channel's own code in the mismatch samples. The enable input itself comes with power-down. Partly built
      - ``putratio4``: ``logic4`` (``logic_bench``, ``logic_reset``), ``chain4`` (``cal_time``)
    * - X4
      - The gain-spread row fails at the single channel's own target. At σ = 0.75 % per channel, σ of the difference is 1.07 % and 3σ is 3.21 %

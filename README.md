@@ -67,7 +67,7 @@ The supply margin, supply floor and rejection, stack headroom, overload, recover
 
 ## Four channels
 
-`putratio4` puts four unchanged channels on one shared Iw and IBIAS through the reference splitter `ref_split`, with the calibration logic built for four channels, so the four searches run in parallel. Its own configuration, `signoff/putratio4.toml`, holds project rows only: the grid error of each channel after the parallel calibration, the calibration time, crosstalk between channels, the gain spread between channels, the supply current, the splitter's headroom and matching, and the four-channel logic and flow. The datasheet's section Four channels gives its pins and figures. Power-down and channel enable are not built yet.
+`putratio4` puts four unchanged channels on one shared Iw and IBIAS through the reference splitter `ref_split`, with the calibration logic built for four channels, so the four searches run in parallel. Its own configuration, `signoff/putratio4.toml`, holds project rows only: the grid error of each channel after the parallel calibration, the calibration time, crosstalk between channels, the gain spread between channels, the supply current, the splitter's headroom and matching, and the four-channel logic and flow. The datasheet's section Four channels gives its pins and figures. Its calibration time, its grid error at ss_cold and ff_hot and its gain spread between channels are missed and listed in `signoff/pending`, and power-down and channel enable are not built yet.
 
 ## Commands
 

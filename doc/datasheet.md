@@ -224,7 +224,13 @@ Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-CHAIN4ROWS| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of another channel from 1 us after the step (% of its reading) | ≤ 1 | 0.036 | 0.017 | 0.156 | extracted |
+| channel 0: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.93 | 3.15 | 3.11 | extracted, with logic |
+| channel 1: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.02 | 3.11 | extracted, with logic |
+| channel 2: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.47 | 3.11 | extracted, with logic |
+| channel 3: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.87 | 3.11 | extracted, with logic |
+| calibrated code, channels 0 / 1 / 2 / 3 | | 16 / 16 / 16 / 16 | 18 / 18 / 18 / 18 | 16 / 16 / 16 / 16 | extracted, with logic |
+| calibration time from PG to DONE (us) | ≤ 10 | 14.95 | 15.36 | 14.25 | extracted, with logic |
+| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of another channel from 1 us after the step (% of its reading) | ≤ 1 | 0.036 | 0.017 | 0.156 | extracted |
 | gain spread at (10, 2, 5), model, 150 disjoint pairs of its 300 draws: σ / 3σ of the difference (% of reading) | 3σ ≤ 3 | 2.01 / 6.34 | 2.47 / 7.66 | 1.56 / 4.93 | model |
 | gain spread at (10, 2, 5), transistors, 10 samples: mean, σ and 3σ band of the difference, channels 0 and 1 / 2 and 3 (% of reading) | 3σ within ±3 | −0.05, 2.19, −6.63 to +6.53 / +0.83, 2.03, −5.25 to +6.91 | | | extracted, with logic |
 | supply current at (5, 5, 5) on every channel, input and reference currents excluded (uA) | ≤ 600 at tt | 599.1 | | | extracted |
@@ -237,6 +243,8 @@ CHAIN4ROWS| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of anothe
 | four-channel logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.51 / 0.11 | | | flow |
 
 The supply current meets its limit by 0.9 uA. The copies that the splitter sources into the channels' IW and IBIAS pins now come from VDD (40 uA at (5, 5, 5)), and the splitter's own legs draw 12.6 uA at Iw = 5 uA. Measured alone, a channel (137.3 uA) four times over and the splitter add to about 602 uA, and the whole draws 599.1 uA in its testbench.
+
+The calibration time is missed at every corner and the grid error at ss_cold and ff_hot, and both stand in `signoff/pending`. The search starts about 6 us after PG, because the splitter's Iw copies come up slowly from a cold start, and it runs while they still settle, so the codes land one and two steps from the single channel's at ss_cold and ff_hot. Started from a settled splitter the channels find the single channel's code at ff_hot but still one step above it at ss_cold, for a reason not yet known (the note Four-channel chain: slow start of the splitter). At tt the codes and the grid error agree with the single channel's.
 
 The gain spread between channels is missed and stands in `signoff/pending`. The difference of two channels' errors has σ close to √2 times one channel's after-trim σ (1.43 % at tt in the model), so the row follows the single channel's mismatch after trim (section Mismatch budget). The 10 transistor samples agree with the model: their codes run from 2 to 30 on the four channels, none at a rail. The splitter's Iw copies add 0.085 % per channel, which the model's draws do not hold. The splitter's common gain, the mean Iw copy against IW, has σ 0.30 % in the same 200 samples, and it moves all four channels together.
 

@@ -31,6 +31,8 @@ The kit gives nfet_01v8 and pfet_01v8 a threshold mismatch only, σVT = A/sqrt(W
 A cascode's threshold moves its copy's current only through the copy's output conductance, by less than 0.005 %. The IBIAS copies set standing currents that calibration absorbs, so they were sized for headroom at a modest area.
 
 ## Results
+The figures below come from single-testbench runs of 2026-12-24 under a scratch configuration that held the same testbenches, cells and corners as `signoff/putratio4.toml`, which did not exist yet. The whole run `signoff run signoff/putratio4.toml` of 2026-12-24 at commit bcebdb1 gave the same headroom and copy figures at every corner, and σ 0.085 % for the Iw copy 0 from its 200 samples (row `split_copy_mismatch`).
+
 The testbench `benches/split_headroom.sp` loads the splitter with four channels (extracted core, code 16, CAL low, HOLD high, Ix = Iy = 5 uA, IBIAS = 5 uA) at VDD − 50 mV. Margins are VDS − VDSAT of the splitter's own devices, the worst of every copy unit and cascode.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -46,6 +48,6 @@ The testbench `benches/split_headroom.sp` loads the splitter with four channels 
 
 The four copies of each kind are equal to 1e-8 % without mismatch. Of the 77.6 uA, 60 uA flow into the channels' pins in place of the external currents, and the splitter's own current is 17.6 uA (both folds and the VCN branches).
 
-`benches/split_mismatch.sp` runs the splitter alone at Iw = 10 uA with its outputs held at the channels' pin voltages at tt. Under `signoff sim CONFIG split_mismatch --corner tt --samples 1000`, with the kit's mismatch models and seeds 1 to 1000, a copy's deviation from the mean of its four gives σ = 0.086 % for Iw and 0.60 % for IBIAS (4000 deviations each), and the mean over the copies gives σ 0.29 % of Iw and 1.1 % of IBIAS. These agree with the estimates above.
+`benches/split_mismatch.sp` runs the splitter alone at Iw = 10 uA with its outputs held at the channels' pin voltages at tt. Under `signoff sim` of the scratch configuration with `--corner tt --samples 1000`, with the kit's mismatch models and seeds 1 to 1000, a copy's deviation from the mean of its four gives σ = 0.086 % for Iw and 0.60 % for IBIAS (4000 deviations each), and the mean over the copies gives σ 0.29 % of Iw and 1.1 % of IBIAS. These agree with the estimates above.
 
 The splitter's gate area is 15,840 um², of which 12,800 um² are the twenty 32/20 um PMOS units of the Iw fold and copies.
