@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/putratio.toml
 CONFIG4 := signoff/putratio4.toml
 
-.PHONY: all typical typical4 test signoff crossings supply-split linearity budget plots clean
+.PHONY: all typical typical4 test signoff crossings crossings4 supply-split linearity budget plots clean
 
 all: rtl gmid layout
 
@@ -42,6 +42,18 @@ crossings: all
 	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench \
 	      2>&1 | tee -a build/crossings/summary.txt; \
+	  done; \
+	done
+
+# CORNER CROSSINGS OF THE FOUR-CHANNEL PARTS
+# the splitter and the four channels' shortest testbenches at the same crossings
+CROSSING4_BENCHES := idd4 split cross4
+crossings4: all
+	@rm -rf build/crossings4 && mkdir -p build/crossings4
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING4_BENCHES); do \
+	    $(SIGNOFF) sim tools/crossings4.toml $$bench --corner $$corner --out build/crossings4/$$corner.$$bench \
+	      2>&1 | tee -a build/crossings4/summary.txt; \
 	  done; \
 	done
 

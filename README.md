@@ -85,7 +85,7 @@ The project's tests (the measurement scripts, the gm/ID table arithmetic, the DA
 
 `make budget` prints the model's first-order mismatch shares by device group, before and after trim, at each corner of the whole run in `build/signoff/putratio`. `make linearity` runs the model testbench at tt, ss_cold and ff_hot and sweeps the model over Ix and Iy from 1 to 10 uA and Iw from 5 to 10 uA, before and after trim, into `build/linearity`. `make plots RUN_NAME="..."` redraws the datasheet's plots in `doc/plots` from the whole run in `build/signoff/putratio` and from `build/linearity`. None of these is part of CI.
 
-`make crossings` runs each block's shortest testbench and the loop testbenches at the four crossing corners of `tools/crossings.toml`, outside CI, and collects signoff's own lines in `build/crossings/summary.txt`.
+`make crossings` runs each block's shortest testbench and the loop testbenches at the four crossing corners of `tools/crossings.toml`, outside CI, and collects signoff's own lines in `build/crossings/summary.txt`. `make crossings4` does the same for the four-channel version's shortest testbenches (idd4, split, cross4) into `build/crossings4`.
 
 ## Tools
 
