@@ -23,8 +23,8 @@ vrd rd 0 {vdd/2}
 vfx fx 0 {vdd-1.15}
 vfy fy 0 {vdd-1.15}
 
-* CORE, FEEDER GATES ON THEIR FOLLOWER DRAINS
-xcore vdd 0 vb vbs vcl vbn xin yin win iz az outh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+* CORE, EVERY OPENED GATE ON ITS DRIVING NET
+xcore vdd 0 vb vbs vcl vbn xin yin win iz az outh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 gd3 gd3 gg gg core
 
 .control
 set num_threads=1

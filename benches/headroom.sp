@@ -41,7 +41,7 @@ xdut vdd 0 nx ny nw pinout nb cal hold strobe t0 t1 t2 t3 t4 cmp iwok putratio
 * each leg and cascode has a replica here whose terminals copy the voltages of its
 * nets, since the extracted core's own devices cannot be read; the replicas load
 * nothing and give VDSAT at the same bias
-egkgd rgkgd 0 xdut.xip.xcore.gg 0 1
+egkgd rgkgd 0 xdut.gg 0 1
 egkgg rgkgg 0 xdut.xip.vcl 0 1
 egkgs rgkgs 0 xdut.xip.xcore.ggk 0 1
 xrgkg rgkgd rgkgg rgkgs 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -49,7 +49,7 @@ egsgd rgsgd 0 xdut.xip.xcore.ggk 0 1
 egsgg rgsgg 0 nb 0 1
 xrgsg rgsgd rgsgg 0 0 sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 egzgd rgzgd 0 xdut.xip.xcore.ggk 0 1
-egzgg rgzgg 0 xdut.xip.xcore.gd3 0 1
+egzgg rgzgg 0 xdut.gd3 0 1
 xrgzg rgzgd rgzgg 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 exqgd rxqgd 0 xdut.xip.xcore.ggk 0 1
 exqgg rxqgg 0 xdut.xip.xin 0 1

@@ -6,7 +6,16 @@ import sys
 
 import numpy as np
 
-FOLLOWERS = {1: ("GDX", "gm"), 2: ("GDY", "gm"), 3: ("SDX", "sd"), 4: ("SD3", "sd")}
+# probe: (label, loop, cut); a follower is opened at its drain, the Iz return at two gates
+CUTS = {
+    1: ("GDX", "gm", "follower"),
+    2: ("GDY", "gm", "follower"),
+    3: ("SDX", "sd", "follower"),
+    4: ("SD3", "sd", "follower"),
+    5: ("GD3-FZG", "gm", "return"),
+    6: ("GG-FMY", "gm", "return"),
+}
+RETURN_FIGURES = {5: "iz_return_pm_deg", 6: "my_gate_pm_deg"}
 POINT_LINE = re.compile(r"^stability point (\d+) at (\S+) (\S+) (\S+) A\s*$")
 TOP_GAIN_LIMIT = 0.1
 MISFIT_LIMIT = 0.5  # rms relative misfit of the pair; above it the reading is refused
@@ -68,12 +77,15 @@ def log_interp(x, x0, x1, y0, y1):
     return math.exp(math.log(y0) + share * (math.log(y1) - math.log(y0)))
 
 
-def open_loop(frequency, ratio):
+def open_loop(frequency, ratio, unity_dc=False):
     """Margin read on the return ratio, and whether the opened circuit allows it.
 
     The opened circuit's right-half-plane poles, less the closed circuit's, equal
     the phase that 1 + T turns through from DC to the top of the sweep, in units
     of pi. With the closed circuit stable, a nonzero count makes the cut invalid.
+    A loop of unity gain at DC (unity_dc) may start below 1, and its margin is
+    the angle between T and -1 at each unity crossing, or 180 deg where |T|
+    stays below 1 at every frequency.
     """
     reading = {"dc_gain": float(ratio[0].real), "valid": False}
     turn = np.unwrap(np.angle(1 + ratio))
@@ -92,23 +104,43 @@ def open_loop(frequency, ratio):
     if reading["rhp_poles"] != 0:
         reading["reason"] = "opened circuit has a right-half-plane pole"
         return reading
-    if reading["dc_gain"] <= 1:
+    if reading["dc_gain"] <= (0 if unity_dc else 1):
         reading["reason"] = "no negative feedback at DC"
         return reading
     magnitude = np.abs(ratio)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
+    reading["gain_margin"] = gain_margin(magnitude, phase)
     margins = []
     for i in range(len(frequency) - 1):
         if (magnitude[i] - 1) * (magnitude[i + 1] - 1) <= 0 and magnitude[i] != magnitude[i + 1]:
             crossing = log_interp(0.0, math.log(magnitude[i]), math.log(magnitude[i + 1]), frequency[i], frequency[i + 1])
             share = math.log(crossing / frequency[i]) / math.log(frequency[i + 1] / frequency[i])
-            margins.append((180 + phase[i] + share * (phase[i + 1] - phase[i]), crossing))
+            margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+            if unity_dc:
+                margin = abs((margin + 180) % 360 - 180)
+            margins.append((margin, crossing))
+    if not margins and unity_dc and magnitude.max() < 1:
+        # never reaching 1, T cannot come round -1, so no phase limit applies
+        reading.update(margin=180.0, below_unity=True, valid=True)
+        return reading
     if not margins:
         reading["reason"] = "no unity-gain crossing"
         return reading
     reading["margin"], reading["crossover"] = min(margins)
     reading["valid"] = True
     return reading
+
+
+def gain_margin(magnitude, phase):
+    """Smallest -20 log|T| where the phase of T crosses an odd multiple of -180 deg, or None."""
+    margins = []
+    for i in range(len(phase) - 1):
+        turns = np.floor((np.array([phase[i], phase[i + 1]]) + 180) / 360)
+        if turns[0] != turns[1]:
+            level = 360 * max(turns) - 180
+            share = (level - phase[i]) / (phase[i + 1] - phase[i])
+            margins.append(-20 * math.log10(magnitude[i] * (magnitude[i + 1] / magnitude[i]) ** share))
+    return min(margins) if margins else None
 
 
 def fit_pair(frequency, response, iterations=12):
@@ -272,44 +304,54 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     worst = {"gm": None, "sd": None}
+    worst_return = {number: None for number in RETURN_FIGURES}
     spread = 0.0
     compared = 0
     failures = []
     fallbacks = []
+    below = []
     try:
         points = read_points(os.path.join(args.dir, "run.log"))
-        print("point (Ix, Iy, Iw uA)   follower  T(0)        RHP  fc MHz  PM open  fn MHz  zeta   misfit  PM closed  difference")
+        print("point (Ix, Iy, Iw uA)   cut       T(0)        RHP  fc MHz  PM open  GM dB  fn MHz  zeta   misfit  PM closed  difference")
         for index, currents in enumerate(points):
             label = "({:g}, {:g}, {:g})".format(*currents)
-            for number, (port, loop) in FOLLOWERS.items():
+            for number, (port, loop, cut) in CUTS.items():
                 stem = os.path.join(args.dir, f"point{index}_loop{number}")
                 frequency, (v_return, v_forward) = read_ac(stem + "_voltage.dat", 2)
                 frequency_i, (i_probe,) = read_ac(stem + "_current.dat", 1)
                 if len(frequency_i) != len(frequency) or np.any(np.abs(frequency_i / frequency - 1) > 1e-6):
                     raise StabilityError(f"{stem}: the two runs have different frequencies")
                 ratio = return_ratio(v_return, v_forward, i_probe)
-                opened = open_loop(frequency, ratio)
-                # fitted poles stand in only where neither the cut nor the pure pair reads
-                closed = closed_loop(frequency, v_return / (v_forward - v_return), poles=not opened["valid"])
+                opened = open_loop(frequency, ratio, unity_dc=cut == "return")
+                # fitted poles stand in only where neither the cut nor the pure pair reads, or where the cut
+                # reads no crossing at all
+                closed = closed_loop(frequency, v_return / (v_forward - v_return),
+                                     poles=not opened["valid"] or opened.get("below_unity", False))
                 if opened.get("rhp_poles", 0) < 0:
                     failures.append(f"{label} {port}: the closed circuit has a right-half-plane pole")
                 margins = [reading["margin"] for reading in (opened, closed) if reading["valid"]]
+                if opened.get("below_unity"):
+                    below.append(f"{label} {port}")
                 if closed["valid"] and closed["method"] != "pair":
                     fallbacks.append((f"{label} {port}", closed))
                 if not margins:
                     failures.append(f"{label} {port}: no valid reading ({opened['reason']}; {closed['reason']})")
                 else:
                     worst[loop] = min(margins + ([] if worst[loop] is None else [worst[loop]]))
+                    if number in worst_return:
+                        worst_return[number] = min(margins + ([] if worst_return[number] is None else [worst_return[number]]))
                 difference = "-"
                 if opened["valid"] and closed["valid"] and closed["method"] == "pair":
                     gap = closed["margin"] - opened["margin"]
                     difference = f"{gap:+.1f}"
-                    if closed["misfit"] <= CLEAN_FIT:
+                    # the pair's margin assumes an integrating loop, so only the followers test the method
+                    if closed["misfit"] <= CLEAN_FIT and cut == "follower":
                         compared += 1
                         spread = max(spread, abs(gap))
                 print(
                     f"{label:<24}{port:<10}{opened['dc_gain']:<12.4g}{opened['rhp_poles']:<5d}"
                     f"{cell(opened, 'crossover', '{:.3g}', 1e-6):<8}{cell(opened, 'margin', '{:.1f}'):<9}"
+                    f"{'-' if opened.get('gain_margin') is None else format(opened['gain_margin'], '.1f'):<7}"
                     f"{cell(closed, 'natural', '{:.3g}', 1e-6):<8}{cell(closed, 'zeta', '{:.3f}'):<7}"
                     f"{cell(closed, 'misfit', '{:.3f}'):<8}{cell(closed, 'margin', '>={:.1f}' if closed.get('method') == 'bound' else '{:.1f}'):<11}{difference}"
                 )
@@ -325,12 +367,16 @@ def main(argv=None):
         return 1
     print(f"gm_pm_deg = {worst['gm']:.2f}")
     print(f"sd_pm_deg = {worst['sd']:.2f}")
+    for number, figure in RETURN_FIGURES.items():
+        print(f"{figure} = {worst_return[number]:.2f}")
+    for place in below:
+        print(f"{place}: |T| below 1 at every frequency, open-loop margin read as 180 deg")
     for place, reading in fallbacks:
         if reading["method"] == "bound":
             print(f"{place}: closed-loop poles all real, margin read as the bound of zeta {ZETA_BOUND:g}")
         else:
             print(f"{place}: margin read from the least damped fitted pole pair, {reading['natural'] * 1e-6:.3g} MHz")
-    print(f"open and closed readings compared at {compared} loops where the pair fits within {CLEAN_FIT}")
+    print(f"open and closed readings compared at {compared} follower loops where the pair fits within {CLEAN_FIT}")
     if compared:
         print(f"pm_method_spread_deg = {spread:.2f}")
     return 0

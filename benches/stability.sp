@@ -1,4 +1,4 @@
-stability: each follower loop opened in turn at its port pair, the others closed, at the input extremes
+stability: each follower loop and the Iz return opened in turn at a port pair, the others closed, at the input extremes
 .include cells/putratio.spice
 
 vdd vdd 0 {vdd}
@@ -32,24 +32,30 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* FOLLOWER PROBES
-* Each follower drain (fa) reaches its feeder gate (fb) through a 0 V source,
-* so every loop stays closed until its own probe carries an ac stimulus.
-xdut vdd 0 nx ny nw pinout nb cal hold strobe t0 t1 t2 t3 t4 cmp iwok fa1 fb1 fa2 fb2 fa3 fb3 fa4 fb4 putratio_open
+* PROBES
+* Each driving net (fa) reaches the gates it drives (fb) through a 0 V source,
+* so every loop stays closed until its own probe carries an ac stimulus:
+* 1 to 4 the follower drains GDX, GDY, SDX and SD3 at their feeder gates,
+* 5 GD3 at the gate of the Iz copy into GG, 6 GG at the gate of My.
+xdut vdd 0 nx ny nw pinout nb cal hold strobe t0 t1 t2 t3 t4 cmp iwok fa1 fb1 fa2 fb2 fa3 fb3 fa4 fb4 fa5 fb5 fa6 fb6 putratio_open
 vprobe1 fb1 fa1 dc 0 ac 0
 vprobe2 fb2 fa2 dc 0 ac 0
 vprobe3 fb3 fa3 dc 0 ac 0
 vprobe4 fb4 fa4 dc 0 ac 0
+vprobe5 fb5 fa5 dc 0 ac 0
+vprobe6 fb6 fa6 dc 0 ac 0
 iprobe1 0 fb1 dc 0 ac 0
 iprobe2 0 fb2 dc 0 ac 0
 iprobe3 0 fb3 dc 0 ac 0
 iprobe4 0 fb4 dc 0 ac 0
+iprobe5 0 fb5 dc 0 ac 0
+iprobe6 0 fb6 dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fa1) v(fb1) v(fa2) v(fb2) v(fa3) v(fb3) v(fa4) v(fb4) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+save v(fa1) v(fb1) v(fa2) v(fb2) v(fa3) v(fb3) v(fa4) v(fb4) v(fa5) v(fb5) v(fa6) v(fb6) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6)
 
 * POINTS
 let ixs = vector(8)
@@ -72,7 +78,7 @@ while p < length(ixs)
   alter iw dc = $&iwv
   set point = $&p
   echo "stability point $point at $&ixv $&iyv $&iwv A"
-  foreach k 1 2 3 4
+  foreach k 1 2 3 4 5 6
     alter vprobe$k ac = 1
     ac dec 20 1 1g
     wrdata point{$point}_loop{$k}_voltage.dat v(fa$k) v(fb$k)

@@ -1,12 +1,14 @@
-.subckt core VDD VSS VB VBS VCL VBN XIN YIN WIN IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ
+.subckt core VDD VSS VB VBS VCL VBN XIN YIN WIN IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ GD3 FZG GG FMY
 
 * GEOMETRIC-MEAN LOOP
 * pfet_01v8_lvt 20/8 in own wells, source tied to bulk: twice the W of the first
 * cut lowers VSG at the top current by about 0.1 V, which lifts VB, GG and SG
-* enough for the cascodes below the floating gates; L stays 8 for matching
+* enough for the cascodes below the floating gates; L stays 8 for matching.
+* The My gate is a port (FMY) tied to GG one level up, so the stability
+* testbench can open the Iz return there
 XGMX GDX VB GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XGM4 GG GG GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XGMY GDY GG GQ GQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XGMY GDY FMY GQ GQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XGM3 GD3 VB GQ GQ sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * GEOMETRIC-MEAN FEEDERS
@@ -47,9 +49,11 @@ XGS3 GZD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.9 l=16 ad=4.031 as=4.031 pd=28
 * IZ GENERATOR
 * the diode below XGZI takes I3 - (Ix + Iy)/4 - I0 = Iz/2; one copy closes the
 * loop at GG, two give Iz to the trim DAC. 8/2 holds VDSAT near 0.1 V at 5 uA
-* with the gate area of the first cut, since GD3 is a node of the loop
+* with the gate area of the first cut, since GD3 is a node of the loop. The
+* copy into GG has its gate on a port (FZG) tied to GD3 one level up, the
+* second place where the stability testbench opens the Iz return
 XGZD GZD GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XGZG GGK GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGZG GGK FZG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XGZO1 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XGZO2 GZC GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XGZC IZ VCL GZC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,11 +1,12 @@
 .subckt putratio VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK
-XIP VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX GDX GDY GDY SDX SDX SD3 SD3 putratio_open
+XIP VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX GDX GDY GDY SDX SDX SD3 SD3 GD3 GD3 GG GG putratio_open
 .ends
 
-* FOLLOWER LOOPS BROUGHT OUT
-* each follower's drain and feeder gate are separate ports here, so the
-* stability testbench can open a loop on this same netlist
-.subckt putratio_open VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX FGX GDY FGY SDX FSX SD3 FSQ
+* LOOPS BROUGHT OUT
+* each follower's drain and feeder gate, and both ends of the two cuts in the
+* Iz return, are separate ports here, so the stability testbench can open a
+* loop on this same netlist
+.subckt putratio_open VDD VSS IX IY IW IOUT IBIAS CAL HOLD STROBE T0 T1 T2 T3 T4 CMP IWOK GDX FGX GDY FGY SDX FSX SD3 FSQ GD3 FZG GG FMY
 
 * BIAS
 XBIAS VDD VSS IBIAS VB VBS VCL VCP VBP VMID bias
@@ -16,7 +17,7 @@ XINY VDD VSS VCL CAL IY CALY YIN mirror_in
 XINW VDD VSS VCP VBP CAL IW RD FX FY C CALX CALY IWOK mirror_w
 
 * DRAWN CORE
-XCORE VDD VSS VB VBS VCL IBIAS XIN YIN IW IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ core
+XCORE VDD VSS VB VBS VCL IBIAS XIN YIN IW IZ AZ OUTH RD FX FY GDX FGX GDY FGY SDX FSX SD3 FSQ GD3 FZG GG FMY core
 
 * TRIM
 XDAC VDD VSS IZ AZ T0 T1 T2 T3 T4 trim_dac

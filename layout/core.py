@@ -15,7 +15,8 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
 
 TOP = "core"
-PROBES = ["GP", "GQ", "GG", "SP", "SQ", "SG", "SOD"]  # inner nets labelled for testbenches
+PROBES = ["GP", "GQ", "SP", "SQ", "SG", "SOD"]  # inner nets labelled for testbenches
+TIED = {"FZG": "GD3"}    # gate ports tied one level up, drawn in the array of the net they copy
 SUPPLY = "VDD"           # shields and capacitor bottom plates
 GROUND = "VSS"           # shield between the quiet tracks and the band
 
@@ -450,7 +451,7 @@ def arrays(instances, ports, limit=lambda cell: MAX_ROW_UNITS):
         elif inst.role == "resistor":
             key = (inst.block, "resistor", cell_name(inst))
         elif inst.role == "unit":
-            key = (inst.block, cell_name(inst), inst.nets[1])
+            key = (inst.block, cell_name(inst), TIED.get(inst.nets[1], inst.nets[1]))
         else:
             continue
         groups.setdefault(key, []).append(inst)

@@ -57,8 +57,8 @@ NOISE_POINTS = 11  # dec 2 from 10 Hz to 1 MHz
 AC_POINTS = 25     # dec 4 from 10 Hz to 10 MHz
 
 # BLOCK GRIDS
-GM_NODES = ["gp", "gq", "gd3", "ggk", "gzd", "gzc", "xmc", "ymc", "xoc", "yoc"]
-GM_PORTS = ["gdx", "gdy"]
+GM_NODES = ["gp", "gq", "ggk", "gzd", "gzc", "xmc", "ymc", "xoc", "yoc"]
+GM_PORTS = ["gdx", "gdy", "gd3"]
 SD_NODES = ["sp", "sq", "sod", "sgk", "s3k", "soc", "sac", "wmc", "whc", "shc"]
 SD_PORTS = ["sdx", "sd3"]
 SD_IW = [5e-6, 7.5e-6, 10e-6]
@@ -360,7 +360,7 @@ def core_lines(ac=""):
         return " ac 1" if name == ac else ""
 
     return f"""* CORE WITH IDEAL PORT CURRENTS
-xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 gd3 gd3 gg gg core
 isx 0 xin dc 5u
 isy 0 yin dc 5u
 isw 0 win dc {IW:g}
@@ -475,7 +475,7 @@ vcy mainy yin 0
 vc c vmid 0
 
 * CORE
-xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 core
+xcore vdd 0 vb vbs vcl nb xin yin win iz az oh rd fx fy gdx gdx gdy gdy sdx sdx sd3 sd3 gd3 gd3 gg gg core
 isw 0 win dc {IW:g}
 iaz 0 az dc 5u
 

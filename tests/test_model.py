@@ -228,6 +228,7 @@ def test_block_runs_connect_every_port(build):
         connected = dict(zip(subcircuit_ports("core"), nodes))
         assert connected["GDX"] == connected["FGX"] and connected["SDX"] == connected["FSX"]
         assert connected["GDY"] == connected["FGY"] and connected["SD3"] == connected["FSQ"]
+        assert connected["GD3"] == connected["FZG"] and connected["GG"] == connected["FMY"]
 
 
 def test_model_bench_lists_every_block_it_simulates():
@@ -315,11 +316,12 @@ def core_devices():
                  size=tuple(float(field.split("=")[1]) for field in row[6:8])) for row in rows]
 
 
-# legs under each sum node, by gate net and size, and the loop node above its cascode
+# legs under each sum node, by gate net and size, and the loop node above its cascode; FZG is GD3 one
+# level up
 SUM_NODES = {
     "XOC": ("GDX", {("XIN", "x_unit"): 4, ("VBN", "gm_sink"): 1}),
     "YOC": ("GDY", {("YIN", "unit"): 4, ("VBN", "gm_sink"): 1}),
-    "GGK": ("GG", {("XIN", "x_unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
+    "GGK": ("GG", {("XIN", "x_unit"): 1, ("YIN", "unit"): 1, ("FZG", "generator"): 1, ("VBN", "gm_sink"): 1}),
     "GZD": ("GD3", {("XIN", "x_unit"): 1, ("YIN", "unit"): 1, ("GD3", "generator"): 1, ("VBN", "gm_sink"): 1}),
     "WHC": ("SDX", {("WIN", "w_unit"): 4, ("VBN", "sd_sink"): 1}),
     "SGK": ("SG", {("AZ", "unit"): 1, ("SOD", "output"): 1, ("WIN", "w_unit"): 1, ("VBN", "sd_sink"): 1}),

@@ -50,9 +50,32 @@ def comb_response():
     return response
 
 
+def unity_loop(zeta, gain=0.99, natural=2 * np.pi * 3e6):
+    """gain w^2/(s^2 + 2 zeta w s + w^2): a loop of about unity gain at DC that peaks above 1 near w."""
+    return gain * natural**2 / (S**2 + 2 * zeta * natural * S + natural**2)
+
+
+def unity_loop_margin(zeta, gain=0.99):
+    """Angle between T and -1 at the upper unity crossing of unity_loop, from |T| = 1 solved in u = (x/w)^2."""
+    u = (1 - 2 * zeta**2) + math.sqrt((1 - 2 * zeta**2) ** 2 - 1 + gain**2)
+    return 180 - math.degrees(math.atan2(2 * zeta * math.sqrt(u), 1 - u))
+
+
+def unity_loop_reading(zeta, gain=0.99):
+    """The testbench's reading of unity_loop: the lower of the open margin and the closed pair's, whose
+    damping is zeta/sqrt(1 + gain) in T/(1 + T)."""
+    return min(unity_loop_margin(zeta, gain), stability.pm_from_zeta(zeta / math.sqrt(1 + gain)))
+
+
+def quiet_return():
+    """A return below unity everywhere, as the Iz return reads with its own pole."""
+    return 0.99 / (1 + S / (2 * np.pi * 1e6))
+
+
 def write_run(folder, loops):
-    """Testbench files of one point whose followers have the given return ratios."""
+    """Testbench files of one point whose cuts have the given return ratios; the Iz return cuts default to a quiet one."""
     (folder / "run.log").write_text("stability point 0 at 1e-05 1e-05 5e-06 A\n")
+    loops = {5: quiet_return(), 6: quiet_return(), **loops}
     for number, loop in loops.items():
         v_return, v_forward, i_probe = injection_runs(loop, 1e-3, 1e9)
         rows = ["frequency v(fa) v(fa) v(fb) v(fb)"]
@@ -84,6 +107,32 @@ def test_open_loop_margin_of_a_two_pole_loop():
     assert reading["valid"]
     assert reading["rhp_poles"] == 0
     assert reading["margin"] == pytest.approx(stability.pm_from_zeta(zeta), abs=0.3)
+
+
+def test_unity_loop_margin_is_the_angle_to_minus_one_at_the_upper_crossing():
+    zeta = 0.2
+    reading = stability.open_loop(FREQUENCY, unity_loop(zeta), unity_dc=True)
+    assert reading["valid"]
+    assert reading["dc_gain"] == pytest.approx(0.99, rel=1e-6)
+    assert reading["margin"] == pytest.approx(unity_loop_margin(zeta), abs=0.3)
+    assert unity_loop_margin(zeta) < 60
+
+
+def test_unity_loop_is_refused_where_a_follower_is_read():
+    assert stability.open_loop(FREQUENCY, unity_loop(0.2))["reason"] == "no negative feedback at DC"
+
+
+def test_unity_loop_below_one_everywhere_reads_180():
+    reading = stability.open_loop(FREQUENCY, quiet_return(), unity_dc=True)
+    assert reading["valid"] and reading["below_unity"]
+    assert reading["margin"] == 180
+
+
+def test_gain_margin_of_three_equal_poles():
+    # k/(1 + s/p)^3 turns through -180 deg at sqrt(3) p, where |T| is k/8
+    loop = 2 / (1 + S / (2 * np.pi * 1e6)) ** 3
+    reading = stability.open_loop(FREQUENCY, loop)
+    assert reading["gain_margin"] == pytest.approx(20 * math.log10(8 / 2), abs=0.05)
 
 
 def test_closed_loop_pair_gives_the_same_margin():
@@ -194,6 +243,38 @@ def test_run_reads_a_pair_beside_a_zero_pair_from_its_poles(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert f"sd_pm_deg = {stability.pm_from_zeta(0.3):.2f}" in printed
     assert "least damped fitted pole pair, 3 MHz" in printed
+
+
+def test_run_holds_the_iz_return_in_the_geometric_mean_margin(tmp_path, capsys):
+    write_run(tmp_path, {1: two_pole_loop(0.8), 2: two_pole_loop(0.8), 3: two_pole_loop(0.8), 4: two_pole_loop(2.0),
+                         5: unity_loop(0.2), 6: unity_loop(0.3)})
+    assert stability.main(["--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["iz_return_pm_deg"]) == pytest.approx(unity_loop_reading(0.2), abs=0.5)
+    assert float(figures["my_gate_pm_deg"]) == pytest.approx(unity_loop_reading(0.3), abs=0.5)
+    assert float(figures["gm_pm_deg"]) == pytest.approx(unity_loop_reading(0.2), abs=0.5)
+    assert float(figures["sd_pm_deg"]) > 60
+
+
+def test_run_keeps_the_closed_pair_of_a_return_below_unity(tmp_path, capsys):
+    # peaking to about 0.52 only, so no crossing, but the closed pair has damping 0.3/sqrt(1.3)
+    write_run(tmp_path, {1: two_pole_loop(0.8), 2: two_pole_loop(0.8), 3: two_pole_loop(0.8), 4: two_pole_loop(2.0),
+                         5: unity_loop(0.3, gain=0.3)})
+    assert stability.main(["--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["iz_return_pm_deg"]) == pytest.approx(stability.pm_from_zeta(0.3 / math.sqrt(1.3)), abs=0.5)
+    assert "(10, 10, 5) GD3-FZG: |T| below 1 at every frequency" in printed
+
+
+def test_run_takes_the_follower_where_it_is_the_worse(tmp_path, capsys):
+    write_run(tmp_path, {1: two_pole_loop(0.8), 2: two_pole_loop(0.3), 3: two_pole_loop(0.8), 4: two_pole_loop(2.0),
+                         5: unity_loop(0.5), 6: unity_loop(0.5)})
+    assert stability.main(["--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["gm_pm_deg"]) == pytest.approx(stability.pm_from_zeta(0.3), abs=1.0)
+    assert float(figures["iz_return_pm_deg"]) > float(figures["gm_pm_deg"])
 
 
 def test_run_with_an_unstable_closed_loop_fails(tmp_path):
