@@ -27,6 +27,12 @@ XGRX GDXC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 p
 XGCY GDY GDYC sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 XGRY GDYC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* LOOP GATE BIAS DECOUPLING
+* VB drives the gates of Mx and M3, about 0.9 pF each to GP and GQ, from the
+* bias diode's 20 kOhm. Undecoupled, it followed GQ at a few MHz and carried
+* the Iz return over to the X half of the loop. Referred to VDD like VB
+XGCB VB VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
 * GEOMETRIC-MEAN CASCODES
 * one cascode per sum node on VCL: the legs of a node join below it, so GG, GD3
 * and the follower drains carry one small drain each, and every leg sits at the

@@ -186,7 +186,7 @@ def test_capacitor_fed_through_a_resistor_sits_nearest_the_stack(netlist):
     shapes = {core.cell_name(i): {"box": core.kdb.Box(0, 0, int(i.params["w"] * 1000), int(i.params["l"] * 1000))}
               for i in caps}
     columns = core.capacitor_columns(caps, shapes, resistors)
-    assert [[i.name for i in column] for column in columns] == [["XGCY", "XGCX"], ["XSCX", "XSC3"]]
+    assert [[i.name for i in column] for column in columns] == [["XGCY", "XGCX", "XGCB"], ["XSCX", "XSC3"]]
     with pytest.raises(core.LayoutError, match="bottom plate"):
         core.capacitor_columns(caps, shapes)
 
