@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. The headroom revision answered both groups (the note Headroom revision: cascodes under the floating nodes). The review of the headroom landing gave D1 to D3, the review of the planned low-end revision Y1 to Y5, and the review of the four-channel plan X1 to X5, of which X2 and X5 belong to power-down and channel enable, which are not built yet.
+The plan was reviewed before design work by working concrete cases through it. The table keeps each finding with its failing case, its severity, what was done, and the testbench, row or test that covers it. A second review of the plan added case S1. The review of the first landing gave cases V1 to V6, the review of the plan's revision P1 to P5, and the review of the core's revised topology (wide geometric-mean feeders, higher VB, the cascode under GG, the wider trim law) T1 to T6. Checking the model against the transistors gave case M1. The review held once the whole specification had been built gave cases L1 to L6, and the review of the revision planned from them, the headroom revision, gave W1 to W5. The headroom revision answered both groups (the note Headroom revision: cascodes under the floating nodes). The review of the headroom landing gave D1 to D3, the review of the planned low-end revision Y1 to Y5, and the review of the four-channel plan X1 to X5, of which X2 and X5 belong to power-down and channel enable, which are not built yet. Opening the Iz return into GG gave G1.
 
 A failing case keeps the figures that showed it. The other columns name the row, testbench or test that covers the case instead of repeating its figure, and the figures are in the README's results table, from the whole sign-off run named there. Status is as of that run.
 
@@ -284,3 +284,8 @@ A failing case keeps the figures that showed it. The other columns name the row,
      - serious
      - The row is taken from disjoint pairs (channels 0 and 1, 2 and 3) and judged on the model's 300 draws as 150 pairs, with transistor samples as confirmation. The single channel's σ after trim (``model_mismatch_after_trim``) stays well above the 0.6 % that the row needs, so the row is missed (``mismatch_after_trim``, L4, W4). Open
      - ``putratio4``: ``model`` (``model_gain_spread``), ``mismatch4`` (``gain_spread_01``, ``gain_spread_23``)
+   * - G1
+     - Iz return into GG, opened at XGZG and My, reads 16 deg at (1, 10, 5)
+     - serious
+     - VB decoupled to VDD; GP's resonance under M4 remains (the note The Iz return into GG rings). Open
+     - ``stability`` (``iz_return_phase_margin``, ``my_gate_phase_margin``, ``gm_phase_margin``)

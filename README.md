@@ -20,32 +20,33 @@ Two up-down MOS translinear loops do the work, after López-Martín and Carlosen
 
 ## Results
 
-From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24, commit bcebdb1), which ended SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those in `signoff/pending`. The datasheet gives every figure with its source, each error before and after trim, the mismatch budget and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes (2026-12-24, on the same commit): zero DRC errors in KLayout and Magic, LVS match, 120,560 um² and 7.7 pF of extracted wiring capacitance.
+From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-25, commit db48158), which ended SIGNOFF OPEN: 28 of 33 rows met, and the five missed rows are those in `signoff/pending`. The datasheet gives every figure with its source, each error before and after trim, the mismatch budget and the main curves. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench, and the other blocks from their schematic netlists with junction areas and estimated wire loads. The mismatch rows come from 30 fixed-seed samples at tt. The core's own configuration, `signoff run signoff/core.toml`, passes (2026-12-25, on the same commit): zero DRC errors in KLayout and Magic, LVS match, 140,630 um² and 8.1 pF of extracted wiring capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | grid error after calibration, whole circuit with logic (% of 20 uA) | ≤ 2.5 | 1.96 | 1.96 | 1.94 | met |
 | calibrated trim code | | 16 | 17 | 14 | |
-| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.037 | met |
+| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.036 | met |
 | calibration time after PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | met |
-| error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −4.07 to +4.86 | | | pending |
-| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −29.1 to +18.3 | | | |
+| error at (10, 2, 5) after trim, 3σ band (% of reading) | within ±3 | −4.04 to +5.23 | | | pending |
+| error at (10, 2, 5) before trim, 3σ band (% of reading) | printed | −22.6 to +8.3 | | | |
 | largest error at the grid points of 1 uA ideal output or less (% of 20 uA) | stretch ≤ 0.25 | 1.96 | 1.96 | 1.94 | missed (stretch) |
 | largest ideal output read below half its ideal, the dead zone (uA) | printed | 0.69 | 0.75 | 0.61 | |
-| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.20 | 1.34 | 1.04 | met |
-| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.30 | 1.43 | 1.18 | met |
+| output ripple, 50 mV 1 MHz on VDD (% p-p of 10 uA) | ≤ 2 | 1.17 | 1.32 | 1.00 | met |
+| worst \|ΔIout/ΔVDD\| to 2 MHz (uA/V) | ≤ 1.5 | 1.33 | 1.46 | 1.20 | met |
 | \|ΔIout/ΔVDD\| at 1 kHz, core and bias (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | met |
-| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | met |
+| Ix step 1 to 10 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.35 | | met |
 | Ix step 10 to 1 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | pending |
-| wrong-way excursion of the rising / falling step (% of the reading before it) | printed | | 20.1 / 10.6 | | |
+| wrong-way excursion of the rising / falling step (% of the reading before it) | printed | | 17.9 / 8.4 | | |
 | supply current at (5, 5, 5) (uA) | ≤ 250 at tt | 137 | | | met |
-| geometric-mean phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | met |
-| squarer/divider phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | met |
+| geometric-mean phase margin, followers and Iz return (deg) | ≥ 60 | 28.4 | 29.7 | 27.3 | pending |
+| Iz return opened at the gate of XGZG / of My (deg) | ≥ 60 | 28.4 / 38.5 | 29.7 / 41.2 | 27.3 / 38.2 | pending |
+| squarer/divider phase margin (deg) | ≥ 60 | 67.2 | 68.3 | 63.2 | met |
 | start-up from 0 V | started | yes | yes | yes | met |
 | output fold-back above full scale, Ix, Iy to 20 uA (% of full scale) | ≥ 0 | 0 | 0 | 0 | met |
 | hysteresis of a current forced into SOD, 0 to 40 uA and back (%) | ≤ 1 | 0 | 0 | 0 | met |
 | return from the output held at 40 uA (us) | ≤ 2 | 1.14 | 0.98 | 1.35 | met |
-| return from 40 uA forced into SOD (us) | printed | 2.86 | 2.45 | 3.28 | |
+| return from 40 uA forced into SOD (us) | printed | 2.85 | 2.45 | 3.28 | |
 | trim down / up (% of Iz) | ≥ 5 | 8.33 / 7.81 | 8.33 / 7.81 | 8.33 / 7.81 | met |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | met |
 | output noise at (10, 2, 5), .noise estimate (nA rms) | printed | 13.3 | 13.6 | 13.1 | |
@@ -61,9 +62,11 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-24,
 | logic flow: violations, slack slow / fast (ns) | 0, ≥ 0 | 0, 0.57 / 0.12 | | | met |
 | core alone: geometric-mean departure from the calibration point (%) | ≤ 13 | 6.51 | 9.06 | 4.71 | met |
 
-After trim the 30 samples give a mean of +0.40 % and σ 1.49 % of reading, with codes from 4 to 31 and one sample railed at code 31; the model's 300 draws give σ 1.43, 1.71 and 1.19 % at tt, ss_cold and ff_hot. `make budget` prints the model's mismatch shares by device group before and after trim at each corner (the datasheet's section Mismatch budget), and the note Mismatch sizing of the headroom core records how the groups were sized and why the row is still missed.
+After trim the 30 samples give a mean of +0.59 % and σ 1.54 % of reading, with codes from 9 to 31 and one sample railed at code 31; the model's 300 draws give σ 1.43, 1.71 and 1.19 % at tt, ss_cold and ff_hot. `make budget` prints the model's mismatch shares by device group before and after trim at each corner (the datasheet's section Mismatch budget), and the note Mismatch sizing of the headroom core records how the groups were sized and why the row is still missed.
 
-The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, low-end error, wrong-way excursion, dead zone, comparator, recalibration, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
+The geometric-mean phase margin now includes the Iz return into GG, a loop of unity gain at DC that the stability testbench opens at the gate of XGZG and at the gates of My. Decoupling VB raised it from about 16 deg, but it still misses 60 deg, because GP, the X follower's output under M4, looks inductive at a few MHz (the note The Iz return into GG rings, with its seven attempts). The followers alone read 72 deg or more.
+
+The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, low-end error, wrong-way excursion, dead zone, comparator, recalibration, Iz return, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
 
 ## Four channels
 

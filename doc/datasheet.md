@@ -2,7 +2,7 @@
 
 putratio is a current-mode multiplier/divider for SKY130 that gives Iout = Ix·Iy/Iw and trims its own gain at power-up. It normalises column currents of an analog compute array before they are digitised and runs from the 1.8 V rail that it shares with digital logic. A geometric-mean translinear loop makes Iz = sqrt(Ix·Iy), a 5-bit trim DAC scales its copy by α = (176 + code)/192, and a squarer/divider loop returns (α·Iz)²/Iw through a 1:2 output mirror. At power-good the calibration logic (`cal_sar`) feeds X and Y with copies of Iw, steers the output onto a current comparator against a copy of Iw plus about Iw/190, and searches the code by successive approximation. The extra Iw/190 is half a trim step of the reading, so the search rounds.
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-24 at commit bcebdb1 (SIGNOFF OPEN: 29 of 31 rows met, and the two missed rows are those that stand in `signoff/pending`), unless a row names another run. The cells are those of commit f6e56ed, whose whole run gave the same figure on every row the two runs share; the notes on the mismatch sizing and the model name that run. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
+Every figure below comes from one whole sign-off run, `signoff run signoff/putratio.toml` of 2026-12-25 at commit db48158 (SIGNOFF OPEN: 28 of 33 rows met, and the five missed rows are those that stand in `signoff/pending`), unless a row names another run. The mismatch budget and the notes on the mismatch sizing and the model name the run of commit f6e56ed, whose model figures this run repeats. The drawn core is simulated from its Magic extraction (capacitance only) in every testbench that contains it, and the other blocks from their schematic netlists with junction areas and estimated wire loads. signoff labels these rows "on the schematic", because only the core has a layout. A source marked "model" is the Python model fitted to block runs of the same run and corner.
 
 ## Pins
 
@@ -47,23 +47,24 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | dead zone: largest ideal output read below half its ideal, code 16 (uA) | printed | 0.69 | 0.75 | 0.61 | extracted |
 | calibrated trim code | | 16 | 17 | 14 | extracted, with logic |
 | trim code spread over three calibrations (from (10, 10, 5), from (1, 1, 5), IW 2 us after PG) | 0 | 0 | 0 | 0 | extracted, with logic |
-| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.037 | extracted, with logic |
+| largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.036 | extracted, with logic |
 | calibration time from PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | extracted, with logic |
-| error at (10, 2, 5) after trim, 30 samples, mean and 3σ band (% of reading) | 3σ within ±3 | +0.40, −4.07 to +4.86 | | | extracted, with logic |
-| error at (10, 2, 5) before trim, 30 samples, mean and 3σ band (% of reading) | printed | −5.40, −29.1 to +18.3 | | | extracted, with logic |
-| output ripple, 50 mV at 1 MHz on VDD, 10 uA reading (% p-p) | ≤ 2 | 1.20 | 1.34 | 1.04 | extracted |
-| largest \|ΔIout/ΔVDD\| from 1 kHz to 2 MHz (uA/V) | ≤ 1.5 | 1.30 | 1.43 | 1.18 | extracted |
+| error at (10, 2, 5) after trim, 30 samples, mean and 3σ band (% of reading) | 3σ within ±3 | +0.59, −4.04 to +5.23 | | | extracted, with logic |
+| error at (10, 2, 5) before trim, 30 samples, mean and 3σ band (% of reading) | printed | −7.17, −22.6 to +8.3 | | | extracted, with logic |
+| output ripple, 50 mV at 1 MHz on VDD, 10 uA reading (% p-p) | ≤ 2 | 1.17 | 1.32 | 1.00 | extracted |
+| largest \|ΔIout/ΔVDD\| from 1 kHz to 2 MHz (uA/V) | ≤ 1.5 | 1.33 | 1.46 | 1.20 | extracted |
 | \|ΔIout/ΔVDD\| at 1 kHz (uA/V) | ≤ 1.0 | 0.74 | 0.82 | 0.67 | extracted |
-| Ix step 1 to 10 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.36 | | extracted |
+| Ix step 1 to 10 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 1.35 | | extracted |
 | Ix step 10 to 1 uA at Iy = Iw = 5 uA, settling to 1 % (us) | ≤ 1.5 at ss_cold | | 2.47 | | extracted |
-| largest wrong-way excursion after the rising / falling step (% of the reading before it) | printed | | 20.1 / 10.6 | | extracted |
+| largest wrong-way excursion after the rising / falling step (% of the reading before it) | printed | | 17.9 / 8.4 | | extracted |
 | supply current at (5, 5, 5), inputs excluded (uA) | ≤ 250 at tt | 137 | | | extracted |
-| geometric-mean loop phase margin (deg) | ≥ 60 | 70.8 | 90.7 | 67.5 | extracted |
-| squarer/divider loop phase margin (deg) | ≥ 60 | 67.3 | 68.1 | 63.4 | extracted |
+| geometric-mean loop phase margin, followers and Iz return (deg) | ≥ 60 | 28.4 | 29.7 | 27.3 | extracted |
+| Iz return opened at the gate of XGZG / at the gates of My (deg) | ≥ 60 | 28.4 / 38.5 | 29.7 / 41.2 | 27.3 / 38.2 | extracted |
+| squarer/divider loop phase margin (deg) | ≥ 60 | 67.2 | 68.3 | 63.2 | extracted |
 | start-up from 0 V on a VDD ramp | starts | yes | yes | yes | extracted |
 | output fold-back above full scale, Ix, Iy to 20 uA (% of the full-scale reading) | ≥ 0 | 0 | 0 | 0 | extracted |
 | hysteresis of a current forced into SOD, 0 to 40 uA and back (% of output) | ≤ 1 | 0 | 0 | 0 | extracted |
-| return from the output held at 40 uA / from 40 uA forced into SOD (us) | ≤ 2 / printed | 1.14 / 2.86 | 0.98 / 2.45 | 1.35 / 3.28 | extracted |
+| return from the output held at 40 uA / from 40 uA forced into SOD (us) | ≤ 2 / printed | 1.14 / 2.85 | 0.98 / 2.45 | 1.35 / 3.28 | extracted |
 | trim range, code 0 / code 31 (% of Iz) | ≥ 5 each | −8.33 / +7.81 | −8.33 / +7.81 | −8.33 / +7.81 | schematic |
 | trim step error (LSB) | ≤ 0.5 | 0.003 | 0.003 | 0.004 | schematic |
 | output noise at (10, 2, 5), 10 Hz to 1 MHz, `.noise` estimate (nA rms) | printed | 13.3 | 13.6 | 13.1 | extracted |
@@ -75,7 +76,7 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.57 / 0.12 | | | flow |
 
-Two rows are missed and stand open in `signoff/pending`: the mismatch spread after trim and the falling step. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
+Five rows are missed and stand open in `signoff/pending`: the geometric-mean phase margin and the two Iz return rows inside it, the mismatch spread after trim and the falling step. The Iz return into GG is a loop of unity gain at DC whose closed-loop pair at (1, 10) uA is damped only about 0.25. Decoupling VB raised it from about 16 deg, and the note The Iz return into GG rings records the cause that remains (GP, the X follower's output under M4, looks inductive at a few MHz) and seven attempts on it. The followers alone read 72 deg or more. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
 
 ## Error before and after trim
 
@@ -134,12 +135,12 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the whole run's folder
 
 | Error at (10, 2, 5) (% of reading) | Transistors, 30 samples at tt | Model, 300 draws, tt | Model, ss_cold | Model, ff_hot |
 |---|---|---|---|---|
-| before trim, mean and σ | −5.40, 7.90 | 0.45, 7.39 | 1.78, 8.13 | 0.00, 6.35 |
-| after trim, mean and σ | +0.40, 1.49 | 0.39, 1.43 | 3.08, 1.71 | −2.12, 1.19 |
-| after trim, 3σ band | −4.07 to +4.86 | −3.89 to +4.67 | −2.06 to +8.22 | −5.68 to +1.44 |
+| before trim, mean and σ | −7.17, 5.15 | 0.45, 7.39 | 1.78, 8.13 | 0.00, 6.35 |
+| after trim, mean and σ | +0.59, 1.54 | 0.39, 1.43 | 3.08, 1.71 | −2.12, 1.19 |
+| after trim, 3σ band | −4.04 to +5.23 | −3.89 to +4.67 | −2.06 to +8.22 | −5.68 to +1.44 |
 | samples railed at code 0 or 31 | 1 of 30 | 9 of 300 | 18 of 300 | 6 of 300 |
 
-The transistor samples are 30 fixed-seed Monte Carlo samples of the whole circuit with the logic at tt; each sample's code is printed in its log, and the codes run from 4 to 31. The one sample at code 31 reads −22.7 % before trim, beyond the +16 % that code 31 adds, and −4.49 % after; the other 29 give a mean of +0.57 % and σ 1.19 % after trim. The model draws the kit's threshold mismatch for every device group and calibrates each draw as the logic does. At ss_cold and ff_hot most of the model's mean is the nominal error of (10, 2, 5) after trim, the loops' shape at that point. The row needs the three-sigma band within ±3 %, that is σ ≤ 1.0 % at zero mean, and the note Mismatch sizing of the headroom core records the three attempts and why the remaining groups cannot grow without breaking a settling or stability row.
+The transistor samples are 30 fixed-seed Monte Carlo samples of the whole circuit with the logic at tt; each sample's code is printed in its log, and the codes run from 9 to 31. The one sample at code 31 reads −17.5 % before trim and +1.32 % after; the other 29 give a mean of +0.57 % and σ 1.57 % after trim. These are not the samples of the earlier runs, because the fixed-seed draws fall on other values once the core gains a device. The model draws the kit's threshold mismatch for every device group and calibrates each draw as the logic does. At ss_cold and ff_hot most of the model's mean is the nominal error of (10, 2, 5) after trim, the loops' shape at that point. The row needs the three-sigma band within ±3 %, that is σ ≤ 1.0 % at zero mean, and the note Mismatch sizing of the headroom core records the three attempts and why the remaining groups cannot grow without breaking a settling or stability row.
 
 ### Mismatch budget
 
@@ -178,14 +179,14 @@ The root sum of squares is the first-order estimate; the draws above also hold t
 |---|---|---|---|
 | supply current at (5, 5, 5) (uA) | 137 | | |
 | calibration time from PG (us) | 9.05 | 9.05 | 9.05 |
-| Ix step 1 to 10 uA / 10 to 1 uA, settling to 1 % (us) | | 1.36 / 2.47 | |
-| geometric-mean / squarer-divider phase margin (deg) | 70.8 / 67.3 | 90.7 / 68.1 | 67.5 / 63.4 |
-| output ripple, 50 mV at 1 MHz (% p-p of 10 uA) | 1.20 | 1.34 | 1.04 |
-| \|ΔIout/ΔVDD\| at 1 kHz / worst to 2 MHz (uA/V) | 0.74 / 1.30 | 0.82 / 1.43 | 0.67 / 1.18 |
+| Ix step 1 to 10 uA / 10 to 1 uA, settling to 1 % (us) | | 1.35 / 2.47 | |
+| geometric-mean / squarer-divider phase margin (deg) | 28.4 / 67.2 | 29.7 / 68.3 | 27.3 / 63.2 |
+| output ripple, 50 mV at 1 MHz (% p-p of 10 uA) | 1.17 | 1.32 | 1.00 |
+| \|ΔIout/ΔVDD\| at 1 kHz / worst to 2 MHz (uA/V) | 0.74 / 1.33 | 0.82 / 1.46 | 0.67 / 1.20 |
 
-Both steps start the wrong way, because the Iz generator subtracts (Ix + Iy)/4 at once while the loop's sum node lags. At ss_cold the rising step first lowers the output by 20.1 % of its reading before the step, about 0.33 us after it, and the falling step first raises it by 10.6 %, about 0.15 us after it. A converter's sampling instant must be placed after the settling time, which covers both.
+Both steps start the wrong way, because the Iz generator subtracts (Ix + Iy)/4 at once while the loop's sum node lags. At ss_cold the rising step first lowers the output by 17.9 % of its reading before the step, about 0.33 us after it, and the falling step first raises it by 8.4 %, about 0.17 us after it. A converter's sampling instant must be placed after the settling time, which covers both.
 
-The supply sensitivity rises by about 5 dB from its 1 kHz floor to its worst point near 650 kHz, at every corner.
+The supply sensitivity rises by about 5 dB from its 1 kHz floor to its worst point near 630 kHz, at every corner.
 
 ![Supply rejection against frequency](plots/supply_rejection.png)
 
@@ -250,6 +251,6 @@ The gain spread between channels is missed and stands in `signoff/pending`. The 
 
 ## Layout
 
-The core (both loops, their feeders and compensation, the standing-current sinks, every mirror unit and sum leg, the Iw replica legs and the Iz and output generators) is drawn by `layout/core.py` in 120,560 um², with 7.7 pF of extracted wiring capacitance (the sum of the 560 capacitors of the Magic extraction). `signoff run signoff/core.toml` of 2026-12-24 at commit f6e56ed found zero DRC errors in KLayout and Magic and an LVS match (SIGNOFF PASS). Every unit array of the core, the W, X and standing-sink arrays that grew in this revision among them, is placed point-symmetric about its own centre (common centroid), with a dummy at each row end, and the two loops' devices are interleaved A B B A; the core's own DC testbench reads a geometric-mean departure of 6.51, 9.06 and 4.71 % at tt, ss_cold and ff_hot against its 13 %.
+The core (both loops, their feeders and compensation, the VB decoupling capacitor, the standing-current sinks, every mirror unit and sum leg, the Iw replica legs and the Iz and output generators) is drawn by `layout/core.py` in 140,630 um², with 8.1 pF of extracted wiring capacitance (the sum of the 577 capacitors of the Magic extraction). `signoff run signoff/core.toml` of 2026-12-25 at commit db48158 found zero DRC errors in KLayout and Magic and an LVS match (SIGNOFF PASS). Every unit array of the core, the W, X and standing-sink arrays that grew in this revision among them, is placed point-symmetric about its own centre (common centroid), with a dummy at each row end, and the two loops' devices are interleaved A B B A; the core's own DC testbench reads a geometric-mean departure of 6.51, 9.06 and 4.71 % at tt, ss_cold and ff_hot against its 13 %.
 
 ![Drawn core](plots/drawn_core.png)
