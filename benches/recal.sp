@@ -1,4 +1,4 @@
-recal: three calibrations, entered from (10, 10, 5), from (1, 1, 5), and with IW arriving after PG
+recal: three calibrations, entered from (10, 10, 5), from (1, 1, 5), and with IW back after a new PG
 .include cells/putratio.spice
 .include cells/cal_sar.spice
 

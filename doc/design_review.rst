@@ -47,7 +47,7 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - R7
      - Calibration with IW absent holds a railed code
      - serious
-     - Rail flag at code 0 or 31, recalibration on every PG rise, and the search waits for the Iw copy to exceed half of IBIAS (IWOK from the W mirror). With IW arriving 2 us after PG the calibration ends later on the same code. Met
+     - Rail flag at code 0 or 31, recalibration on every PG rise, and the search waits for the Iw copy to exceed half of IBIAS (IWOK from the W mirror). With IW removed for 3 us and back 2 us after a new PG, the calibration ends later on the same code. IW and IBIAS must be present before PG rises (datasheet, Operating conditions). Met
      - logic testbench (``logic_bench``, with late and absent Iw, second PG and rail flag), ``recal`` (``recalibration``)
    * - R8
      - Whole sign-off run over the 240 CPU-minute budget

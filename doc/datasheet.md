@@ -20,7 +20,7 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/putra
 | CMP | logic out | high when the output exceeds the reference |
 | IWOK | logic out | high when Iw exceeds half of IBIAS |
 
-The calibration logic `cal_sar` takes CLK (10 MHz), PG (asynchronous, low resets), CMP and IWOK, and drives CAL, HOLD, STROBE, TRIM[4:0], DONE and RAIL. It allows 16 clock cycles for each bit.
+The calibration logic `cal_sar` takes CLK (10 MHz), PG (asynchronous, low resets, raised as the section Operating conditions requires), CMP and IWOK, and drives CAL, HOLD, STROBE, TRIM[4:0], DONE and RAIL. It allows 16 clock cycles for each bit.
 
 ## Operating conditions
 
@@ -34,6 +34,8 @@ The calibration logic `cal_sar` takes CLK (10 MHz), PG (asynchronous, low resets
 | IBIAS | | 5 | | uA |
 | Clock | | 10 | | MHz |
 
+PG must rise at least 3 us after VDD is within its range, with IW and IBIAS already present. An earlier PG can end the search on a wrong code, and the grid error then fails its limit. IW or IBIAS that first arrives after PG can do the same, so both must be present before PG rises.
+
 The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 °C, resistors and capacitors low). The testbenches feed every input from an ideal source in parallel with 1 GOhm and 1 pF, and hold IOUT at 0.9 V through 1 kOhm.
 
 ## Results
@@ -46,7 +48,7 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | largest error at the grid points of 1 uA ideal output or less (% of 20 uA) | stretch ≤ 0.25 | 1.96 | 1.96 | 1.94 | extracted, with logic |
 | dead zone: largest ideal output read below half its ideal, code 16 (uA) | printed | 0.69 | 0.75 | 0.61 | extracted |
 | calibrated trim code | | 16 | 17 | 14 | extracted, with logic |
-| trim code spread over three calibrations (from (10, 10, 5), from (1, 1, 5), IW 2 us after PG) | 0 | 0 | 0 | 0 | extracted, with logic |
+| trim code spread over three calibrations (from (10, 10, 5), from (1, 1, 5), and with IW removed for 3 us and back 2 us after a new PG) | 0 | 0 | 0 | 0 | extracted, with logic |
 | largest drift of a grid reading over its last 1 us (% of 20 uA) | ≤ 0.05 | 0.028 | 0.032 | 0.036 | extracted, with logic |
 | calibration time from PG (us) | ≤ 10 | 9.05 | 9.05 | 9.05 | extracted, with logic |
 | error at (10, 2, 5) after trim, 30 samples, mean and 3σ band (% of reading) | 3σ within ±3 | +0.59, −4.04 to +5.23 | | | extracted, with logic |
@@ -80,7 +82,7 @@ Five rows are missed and stand open in `signoff/pending`: the geometric-mean pha
 
 ## Error before and after trim
 
-The grid error is the worst of the 16 grid points in % of the 20 uA full scale. Calibration removes the gain error at X = Y = Iw, so what is left after trim is the shape of the two loops over the grid.
+The grid error is the worst of the 16 grid points in % of the 20 uA full scale. Calibration removes the gain error at X = Y = Iw, so what is left after trim is the shape of the two loops over the grid. The after-trim figures hold at the temperature and supply at which the IP was calibrated. A die that warms or cools, or a supply that moves, after calibration can exceed 2.5 % FS, so PG must be cycled to calibrate again.
 
 | Corner | Before trim (% FS) | After trim (% FS) | After trim, outputs ≥ 2 uA (% of reading) | Worst point after trim |
 |---|---|---|---|---|
