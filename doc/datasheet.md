@@ -223,19 +223,19 @@ The largest model sources at tt are the squarer/divider's output diode units (4.
 
 The four-channel logic `cal_sar` with `CHANNELS = 4` takes CLK, PG, CMP[3:0] and IWOK, and drives CAL[3:0], HOLD, STROBE, TRIM[19:0] (channel k in bits 5k + 4 to 5k), DONE and RAIL[3:0].
 
-Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands for the pad, bond wire and grid that the channels share, and every testbench in which calibration acts runs the logic through d_cosim. The figures below come from one whole run, `signoff run signoff/putratio4.toml` of 2026-12-24 at commit bcebdb1, except the grid error and calibration time. That run ended SIGNOFF FAIL because the chain testbench ran past signoff's default 30 minutes at every corner, and it has since been allowed 90. The grid error and calibration time come from `signoff sim signoff/putratio4.toml chain4 --corner C` at each corner on commit cb702f3, whose cells and testbenches are those of bcebdb1.
+Every four-channel testbench feeds VDD and VSS through 5 Ohm each, which stands for the pad, bond wire and grid that the channels share, and every testbench in which calibration acts runs the logic through d_cosim. The figures below come from one whole run, `signoff run signoff/putratio4.toml` of 2026-12-25 at commit db48158, which ended SIGNOFF OPEN: 11 of 19 rows met, the eight missed rows stand in `signoff/pending`, and the planted fault was caught.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| channel 0: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.93 | 3.15 | 3.11 | extracted, with logic |
-| channel 1: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.02 | 3.11 | extracted, with logic |
-| channel 2: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.47 | 3.11 | extracted, with logic |
-| channel 3: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.87 | 3.11 | extracted, with logic |
+| channel 0: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.93 | 3.16 | 3.11 | extracted, with logic |
+| channel 1: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.03 | 3.11 | extracted, with logic |
+| channel 2: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.48 | 3.11 | extracted, with logic |
+| channel 3: grid error after the parallel calibration, Iw = 5 uA (% of 20 uA) | ≤ 2.5 | 1.97 | 3.88 | 3.11 | extracted, with logic |
 | calibrated code, channels 0 / 1 / 2 / 3 | | 16 / 16 / 16 / 16 | 18 / 18 / 18 / 18 | 16 / 16 / 16 / 16 | extracted, with logic |
 | calibration time from PG to DONE (us) | ≤ 10 | 14.95 | 15.36 | 14.25 | extracted, with logic |
-| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of another channel from 1 us after the step (% of its reading) | ≤ 1 | 0.036 | 0.017 | 0.156 | extracted |
+| crosstalk: channel 0's Ix stepped 1 to 10 uA, largest move of another channel from 1 us after the step (% of its reading) | ≤ 1 | 0.037 | 0.017 | 0.160 | extracted |
 | gain spread at (10, 2, 5), model, 150 disjoint pairs of its 300 draws: σ / 3σ of the difference (% of reading) | 3σ ≤ 3 | 2.01 / 6.34 | 2.47 / 7.66 | 1.56 / 4.93 | model |
-| gain spread at (10, 2, 5), transistors, 10 samples: mean, σ and 3σ band of the difference, channels 0 and 1 / 2 and 3 (% of reading) | 3σ within ±3 | −0.05, 2.19, −6.63 to +6.53 / +0.83, 2.03, −5.25 to +6.91 | | | extracted, with logic |
+| gain spread at (10, 2, 5), transistors, 10 samples: mean, σ and 3σ band of the difference, channels 0 and 1 / 2 and 3 (% of reading) | 3σ within ±3 | +0.64, 2.83, −7.86 to +9.15 / −0.67, 2.19, −7.26 to +5.91 | | | extracted, with logic |
 | supply current at (5, 5, 5) on every channel, input and reference currents excluded (uA) | ≤ 600 at tt | 599.1 | | | extracted |
 | splitter headroom at VDD − 50 mV, Iw = 10 uA: smallest VDS − VDSAT of an Iw / IBIAS copy or cascode (mV) | ≥ 0 at ss_cold | 422 / 416 | 303 / 346 | 430 / 370 | extracted |
 | largest less smallest of the four nominal Iw copies (% of Iw) | ≤ 0.1 | < 1e-8 | < 1e-8 | < 1e-8 | extracted |
@@ -249,7 +249,7 @@ The supply current meets its limit by 0.9 uA. The copies that the splitter sourc
 
 The calibration time is missed at every corner and the grid error at ss_cold and ff_hot, and both stand in `signoff/pending`. The search starts about 6 us after PG, because the splitter's Iw copies come up slowly from a cold start, and it runs while they still settle, so the codes land one and two steps from the single channel's at ss_cold and ff_hot. Started from a settled splitter the channels find the single channel's code at ff_hot but still one step above it at ss_cold, for a reason not yet known (the note Four-channel chain: slow start of the splitter). At tt the codes and the grid error agree with the single channel's.
 
-The gain spread between channels is missed and stands in `signoff/pending`. The difference of two channels' errors has σ close to √2 times one channel's after-trim σ (1.43 % at tt in the model), so the row follows the single channel's mismatch after trim (section Mismatch budget). The 10 transistor samples agree with the model: their codes run from 2 to 30 on the four channels, none at a rail. The splitter's Iw copies add 0.085 % per channel, which the model's draws do not hold. The splitter's common gain, the mean Iw copy against IW, has σ 0.30 % in the same 200 samples, and it moves all four channels together.
+The gain spread between channels is missed and stands in `signoff/pending`. The difference of two channels' errors has σ close to √2 times one channel's after-trim σ (1.43 % at tt in the model), so the row follows the single channel's mismatch after trim (section Mismatch budget). The 10 transistor samples give σ of the difference of 2.83 and 2.19 %, against the model's 2.01 % at tt, with codes from 4 to 31 on the four channels and two of the 40 at code 31. The splitter's Iw copies add 0.085 % per channel, which the model's draws do not hold. The splitter's common gain, the mean Iw copy against IW, has σ 0.30 % in the same 200 samples, and it moves all four channels together.
 
 ## Layout
 
