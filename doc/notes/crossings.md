@@ -23,7 +23,7 @@ The top-level testbenches hold the trim code at 16 and never strobe the latch, s
 
 ## Results
 
-From `make crossings` on 2026-12-24 at commit f6e56ed, the same tree as the whole run named in the datasheet, core extracted, other blocks schematic. Every testbench ran once at each crossing; nothing was rerun.
+From `make crossings` on 2026-12-25 with the cells and testbenches of commit db48158, those of the whole run named in the datasheet, core extracted, other blocks schematic. Every testbench ran once at each crossing; nothing was rerun.
 
 | Testbench | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Limit |
 |---|---|---|---|---|---|---|
@@ -34,18 +34,20 @@ From `make crossings` on 2026-12-24 at commit f6e56ed, the same tree as the whol
 | comparator | correct decisions | 2 | 2 | 2 | 2 | 2 |
 | comparator | strobe to CMP (ns) | 1.19 | 1.02 | 1.58 | 0.86 | none |
 | startup | started | 1 | 1 | 1 | 1 | 1 |
-| step | Ix 1 to 10 uA, settling to 1 % (us) | 1.37 | 1.51 | 1.17 | 1.75 | ≤ 1.5 at ss_cold only |
-| ripple | output ripple (% p-p) | 1.24 | 1.08 | 1.61 | 0.85 | ≤ 2 |
+| step | Ix 1 to 10 uA, settling to 1 % (us) | 1.35 | 1.50 | 1.16 | 1.74 | ≤ 1.5 at ss_cold only |
+| ripple | output ripple (% p-p) | 1.20 | 1.05 | 1.61 | 0.80 | ≤ 2 |
 | headroom | supply margin (mV) | 300 | 220 | 135 | 300 | ≥ 50 |
 | headroom | smallest VDS − VDSAT in the stacks (mV) | 75 | 41 | 65 | 44 | ≥ 40 |
 | headroom | largest leg / cascode VDSAT (mV) | 96 / 76 | 123 / 96 | 96 / 76 | 123 / 95 | stretch 120 / 80 |
-| stability | gm / sd phase margin (deg) | 79.8 / 66.6 | 63.0 / 63.2 | 67.4 / 65.9 | 73.5 / 66.4 | ≥ 60 |
+| stability | gm / sd phase margin (deg) | 30.1 / 67.7 | 27.2 / 63.1 | 27.9 / 66.1 | 29.3 / 66.3 | ≥ 60 |
+| stability | Iz return at the gate of XGZG / of My (deg) | 30.1 / 41.3 | 27.2 / 38.1 | 27.9 / 39.3 | 29.3 / 39.1 | ≥ 60 |
+| stability | geometric-mean followers alone (deg) | 78.3 | 79.5 | 70.6 | 82.0 | part of gm |
 
-Every block works at all four crossings, and every row with a limit at all corners is met at every crossing.
+Every block works at all four crossings. Every row with a limit at all corners is met at every crossing except the geometric-mean phase margin and the two Iz return rows, which are missed at every crossing as at the sign-off corners and stand in `signoff/pending` (the note The Iz return into GG rings).
 
 ## What the crossings show
 
-- **Rising step at the ff crossings.** 1.51 us at ff_hot_lv and 1.75 us at ff_hot_rc_high, against the 1.5 us that the row states at ss_cold only; ss_cold itself reads 1.36 us in the whole run. The step is not a row at these corners, so nothing is pending for it, but it is the slowest of the four crossings and the limit would be missed there if it held at every corner. High capacitors slow the M3 follower, as on the earlier revision (1.44 us there). The crossings were not run on the headroom revision before the mismatch sizing, so how much of the rise comes from the headroom revision and how much from the larger X and W units is not known. Not changed.
+- **Rising step at the ff crossings.** 1.50 us at ff_hot_lv and 1.74 us at ff_hot_rc_high, against the 1.5 us that the row states at ss_cold only; ss_cold itself reads 1.35 us in the whole run. The step is not a row at these corners, so nothing is pending for it, but it is the slowest of the four crossings and the limit would be missed there if it held at every corner. High capacitors slow the M3 follower, as on the earlier revision (1.44 us there). The crossings were not run on the headroom revision before the mismatch sizing, so how much of the rise comes from the headroom revision and how much from the larger X and W units is not known. Not changed.
 - **Stack headroom at ff_hot_lv.** 40.9 mV against 40, the narrowest point of the four: a low supply with the ff stacks' larger VDSAT at 85 °C. Met, with under 1 mV to spare.
 - **Leg and cascode VDSAT at the ff crossings.** 123 and 96 mV, as at ff_hot, against the stretch budget of 120 and 80 mV; the temperature sets them, not the supply or the passives.
 - **Supply ripple.** Met at every crossing; the worst is ss_cold_rc_low at 1.61 % p-p, where the low supply and the low passives meet.
