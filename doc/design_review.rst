@@ -152,7 +152,7 @@ A failing case keeps the figures that showed it. The other columns name the row,
    * - T3
      - Squarer/divider margin about 40 deg, geometric-mean margin not rescaled for the wider feeders
      - serious
-     - Geometric-mean X and Y capacitors of 65 and 85 um, each in series with a triode pfet 6/1 um, and the squarer/divider zero of V5. Met at every corner on the extracted core. The crossings were last run on the previous revision (the note Corner crossings)
+     - Geometric-mean X and Y capacitors of 65 and 85 um, each in series with a triode pfet 6/1 um, and the squarer/divider zero of V5. The followers meet 60 deg at every corner and crossing on the extracted core; the Iz return is case G1
      - ``stability`` (``gm_phase_margin``, ``sd_phase_margin``), ``make crossings``
    * - T4
      - Codes 12 / 17 / 7 leave ff_hot outside 16 ± 4, so 1 to 4 of 30 samples can rail there
