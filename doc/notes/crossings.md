@@ -54,15 +54,15 @@ Every block works at all four crossings. Every row with a limit at all corners i
 - **Supply margin at ss_cold_rc_low.** 135 mV, the same as ss_cold, so the passives do not move it.
 
 ## Four-channel parts
-`make crossings4` runs the four-channel version's shortest testbenches (idd4, split, cross4) at the same four crossings through `tools/crossings4.toml`, which includes `signoff/putratio4.toml` whole. From its run on 2026-12-24 at commit 104122e:
+`make crossings4` runs the four-channel version's shortest testbenches (idd4, split, cross4) at the same four crossings through `tools/crossings4.toml`, which includes `signoff/putratio4.toml` whole. From its run on 2026-12-25 with the cells of commit db48158:
 
 | Testbench | Figure | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Limit |
 |---|---|---|---|---|---|---|
 | idd4 | supply current, four channels (uA) | 568 | 678 | 531 | 783 | ≤ 600 at tt only |
 | split | Iw copy margin at Iw = 10 uA (mV) | 454 | 400 | 303 | 430 | ≥ 0 at ss_cold |
-| cross4 | crosstalk (% of reading) | 0.026 | 0.182 | 0.017 | 0.128 | ≤ 1 |
+| cross4 | crosstalk (% of reading) | 0.026 | 0.112 | 0.017 | 0.136 | ≤ 1 |
 
-The splitter keeps its copies saturated and the crosstalk stays far inside its limit at every crossing. The supply current exceeds 600 uA at both ff crossings, as four times the single channel's 152 and 179 uA there would, and its limit is stated at tt alone.
+The splitter keeps its copies saturated and the crosstalk stays far inside its limit at every crossing. The supply current exceeds 600 uA at both ff crossings, as four times the single channel's 157 and 184 uA there would, and its limit is stated at tt alone.
 
 ## On the revision before the headroom revision
 The first crossing runs were made on the revision before the headroom revision (10/8 um loop devices, cascodes on VCN), and these figures belong to it.
