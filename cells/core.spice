@@ -29,8 +29,8 @@ XGRY GDYC VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 p
 
 * LOOP GATE BIAS DECOUPLING
 * VB drives the gates of Mx and M3, about 0.9 pF each to GP and GQ, from the
-* bias diode's 20 kOhm. Undecoupled, it followed GQ at a few MHz and carried
-* the Iz return over to the X half of the loop. Referred to VDD like VB
+* bias diode's 20 kOhm; 4 pF holds it still at a few MHz, so the Iz return
+* cannot reach the X half of the loop through it. Referred to VDD like VB
 XGCB VB VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * GEOMETRIC-MEAN CASCODES
