@@ -67,6 +67,11 @@ def unity_loop_reading(zeta, gain=0.99):
     return min(unity_loop_margin(zeta, gain), stability.pm_from_zeta(zeta / math.sqrt(1 + gain)))
 
 
+def printed_figures(text):
+    """The "name = value" lines of a run's output."""
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
 def quiet_return():
     """A return below unity everywhere, as the Iz return reads with its own pole."""
     return 0.99 / (1 + S / (2 * np.pi * 1e6))
@@ -250,7 +255,7 @@ def test_run_holds_the_iz_return_in_the_geometric_mean_margin(tmp_path, capsys):
                          5: unity_loop(0.2), 6: unity_loop(0.3)})
     assert stability.main(["--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    figures = printed_figures(printed)
     assert float(figures["iz_return_pm_deg"]) == pytest.approx(unity_loop_reading(0.2), abs=0.5)
     assert float(figures["my_gate_pm_deg"]) == pytest.approx(unity_loop_reading(0.3), abs=0.5)
     assert float(figures["gm_pm_deg"]) == pytest.approx(unity_loop_reading(0.2), abs=0.5)
@@ -263,7 +268,7 @@ def test_run_keeps_the_closed_pair_of_a_return_below_unity(tmp_path, capsys):
                          5: unity_loop(0.3, gain=0.3)})
     assert stability.main(["--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    figures = printed_figures(printed)
     assert float(figures["iz_return_pm_deg"]) == pytest.approx(stability.pm_from_zeta(0.3 / math.sqrt(1.3)), abs=0.5)
     assert "(10, 10, 5) GD3-FZG: |T| below 1 at every frequency" in printed
 
@@ -272,7 +277,7 @@ def test_run_takes_the_follower_where_it_is_the_worse(tmp_path, capsys):
     write_run(tmp_path, {1: two_pole_loop(0.8), 2: two_pole_loop(0.3), 3: two_pole_loop(0.8), 4: two_pole_loop(2.0),
                          5: unity_loop(0.5), 6: unity_loop(0.5)})
     assert stability.main(["--dir", str(tmp_path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    figures = printed_figures(capsys.readouterr().out)
     assert float(figures["gm_pm_deg"]) == pytest.approx(stability.pm_from_zeta(0.3), abs=1.0)
     assert float(figures["iz_return_pm_deg"]) > float(figures["gm_pm_deg"])
 
