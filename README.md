@@ -64,7 +64,7 @@ From one whole `signoff run signoff/putratio.toml` of this revision (2026-12-25,
 
 After trim the 30 samples give a mean of +0.59 % and σ 1.54 % of reading, with codes from 9 to 31 and one sample railed at code 31; the model's 300 draws give σ 1.43, 1.71 and 1.19 % at tt, ss_cold and ff_hot. `make budget` prints the model's mismatch shares by device group before and after trim at each corner (the datasheet's section Mismatch budget), and the note Mismatch sizing of the headroom core records how the groups were sized and why the row is still missed.
 
-The geometric-mean phase margin now includes the Iz return into GG, a loop of unity gain at DC that the stability testbench opens at the gate of XGZG and at the gates of My. Decoupling VB raised it from about 16 deg, but it still misses 60 deg, because GP, the X follower's output under M4, looks inductive at a few MHz (the note The Iz return into GG rings, with its seven attempts). The followers alone read 72 deg or more.
+The geometric-mean phase margin now includes the Iz return into GG, a loop of unity gain at DC that the stability testbench opens at the gate of XGZG and at the gates of My. Decoupling VB raised it from about 16 deg, but it still misses 60 deg, because GP, the X follower's output under M4, looks inductive at a few MHz (the note The Iz return into GG rings, with its thirteen attempts; each fell short or broke a row that is met, most often the supply row, which has 3 % left). The followers alone read 72 deg or more.
 
 The supply margin, supply floor and rejection, stack headroom, overload, recovery, grid drift, falling step, low-end error, wrong-way excursion, dead zone, comparator, recalibration, Iz return, model grid error and core rows are the project's own; the rest are the specification's. `signoff/pending` lists every row not met, with its reason. The layout is in `doc/core_layout.png`.
 

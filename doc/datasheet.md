@@ -78,7 +78,7 @@ The corners are tt (1.80 V, 27 °C), ss_cold (ss, 1.71 V, 0 °C, resistors and c
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | logic after the stock flow: violations, worst slack slow / fast (ns) | 0, ≥ 0 | 0, 0.57 / 0.12 | | | flow |
 
-Five rows are missed and stand open in `signoff/pending`: the geometric-mean phase margin and the two Iz return rows inside it, the mismatch spread after trim and the falling step. The Iz return into GG is a loop of unity gain at DC whose closed-loop pair at (1, 10) uA is damped only about 0.25. Decoupling VB raised it from about 16 deg, and the note The Iz return into GG rings records the cause that remains (GP, the X follower's output under M4, looks inductive at a few MHz) and seven attempts on it. The followers alone read 72 deg or more. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
+Five rows are missed and stand open in `signoff/pending`: the geometric-mean phase margin and the two Iz return rows inside it, the mismatch spread after trim and the falling step. The Iz return into GG is a loop of unity gain at DC whose closed-loop pair at (1, 10) uA is damped only about 0.25. Decoupling VB raised it from about 16 deg, and the note The Iz return into GG rings records the cause that remains (GP, the X follower's output under M4, looks inductive at a few MHz) and thirteen attempts on it; each fell short or broke a row that is met, most often the supply row, which has 3 % left. The followers alone read 72 deg or more. The mismatch sizing and its three attempts are in the note Mismatch sizing of the headroom core, and the budget that remains is in the section Mismatch budget below. The falling step's tail comes from the squarer/divider loop at its lowest output (the note Headroom revision: cascodes under the floating nodes, section Falling step). The largest VDSAT in the stacks, 123 mV for a leg and 95 mV for a cascode at ff_hot, exceeds the 120 and 80 mV that the stacks were budgeted with at ss_cold. Those are printed as stretch rows, while the margin above VDSAT that they leave is met.
 
 ## Error before and after trim
 
